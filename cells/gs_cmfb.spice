@@ -1,0 +1,65 @@
+* Common-mode loop of the gain stage
+.subckt gs_cmfb inp inn outp outn vrc ctl gate ibias pd vcc gnd
+
+* power-down buffer
+XMINV1N enable pd gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMINV1P enable pd vcc vcc sg13_hv_pmos w=2u l=0.4u
+XMINV2N powerdown enable gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMINV2P powerdown enable vcc vcc sg13_hv_pmos w=4u l=0.4u ; header gate edges of 10 ns to 22 ns
+
+* load header
+XMHEAD vrc powerdown vcc vcc sg13_hv_pmos w=1600u l=0.4u ng=320 ; 45 mV at 2 x 4.4 mA, ss_hot
+
+* steering sources
+* The error amplifier loses most of its gain below about 0.7 V on ctl, so the devices are
+* sized to reach the ss need there, not at ground. Their wells sit on the sources to
+* take the body effect off that gate drive.
+XRDEGP vcc sourcep gnd rppd w=20u l=2.809u ; 40 ohm, bounds the current with the gate at ground
+XRDEGN vcc sourcen gnd rppd w=20u l=2.809u
+XMSTEERP outp gate sourcep sourcep sg13_hv_pmos w=150u l=0.4u ng=30 ; 3.7 mA at ss with the gate at 0.72 V
+XMSTEERN outn gate sourcen sourcen sg13_hv_pmos w=150u l=0.4u ng=30
+XMPULL gate enable vcc vcc sg13_hv_pmos w=2u l=0.4u ; steering off in power-down
+
+* sensing
+XRSENSEIP inp cmin gnd rppd w=1u l=38.42u ; 10 kohm
+XRSENSEIN inn cmin gnd rppd w=1u l=38.42u
+XRSENSEOP outp cmout gnd rppd w=1u l=19.08u ; 5 kohm, 20 uA gives 50 mV
+XRSENSEON outn cmout gnd rppd w=1u l=19.08u
+
+* bias
+* The ibias diode is five units and the copy into the NMOS diode two, so the NMOS units
+* run at 10 uA each.
+XMBIAS1 ibias ibias vcc vcc sg13_hv_pmos w=8u l=1u
+XMBIAS2 ibias ibias vcc vcc sg13_hv_pmos w=8u l=1u
+XMBIAS3 ibias ibias vcc vcc sg13_hv_pmos w=8u l=1u
+XMBIAS4 ibias ibias vcc vcc sg13_hv_pmos w=8u l=1u
+XMBIAS5 ibias ibias vcc vcc sg13_hv_pmos w=8u l=1u
+XMCOPY1 nbias ibias vcc vcc sg13_hv_pmos w=8u l=1u
+XMCOPY2 nbias ibias vcc vcc sg13_hv_pmos w=8u l=1u
+XMDIODE1 nbias nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMDIODE2 nbias nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMBIASOFF nbias powerdown gnd gnd sg13_hv_nmos w=1u l=0.45u
+
+* offset sink, 20 uA
+XMOFFSET1 cmout nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMOFFSET2 cmout nbias gnd gnd sg13_hv_nmos w=2u l=1u
+
+* error amplifier tail, 100 uA
+XMTAIL1 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL2 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL3 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL4 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL5 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL6 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL7 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL8 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL9 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+XMTAIL10 tail nbias gnd gnd sg13_hv_nmos w=2u l=1u
+
+* error amplifier
+* The output CM drives the diode side, so a rising output CM raises ctl.
+XMAMPOUT mirror cmout tail gnd sg13_hv_nmos w=10u l=1u ng=2
+XMAMPIN ctl cmin tail gnd sg13_hv_nmos w=10u l=1u ng=2
+XMLOADD mirror mirror vcc vcc sg13_hv_pmos w=10u l=1u ; diode drain near ctl at tt, so little systematic offset
+XMLOADO ctl mirror vcc vcc sg13_hv_pmos w=10u l=1u
+.ends gs_cmfb
