@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise offset cmloop modes tran
 CORNER ?= tt
 
-.PHONY: typical check test signoff pending arrays design bench
+.PHONY: typical check test signoff pending arrays design bench plots probes
 
 # whole circuit at the typical corner, with its table of results
 typical:
@@ -36,3 +36,11 @@ arrays:
 
 design:
 	$(PYTHON) tools/design.py --corners
+
+# datasheet plots from tt runs of the schematic
+plots:
+	$(SIGNOFF) sim signoff/gainstage.toml sp modes --corner tt --out build/plots
+	$(PYTHON) tools/plots.py
+
+probes:
+	$(PYTHON) tools/vce_probes.py

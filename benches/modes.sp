@@ -28,7 +28,7 @@ cpad2 outn 0 50f
 .option method=gear reltol=1e-4
 
 .control
-save vcc#branch inp inn @n.xdut.xcmfb.xmsteerp.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern.nsg13_hv_pmos[ids]
+save vcc#branch inp inn range pd @n.xdut.xcmfb.xmsteerp.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern.nsg13_hv_pmos[ids]
 * npn13G2 saves, written by tools/vce_probes.py from cells/ (make probes), do not edit
 * 226 devices, 164 distinct collector-emitter pairs
 save outn outp xdut.e1 xdut.e2 xdut.xtail.biasc xdut.xtail.biase
@@ -745,5 +745,10 @@ meas tran tail_high min vce_tail from=1.3u to=1.5u
 meas tran tail_low min vce_tail from=2.3u to=2.5u
 let vce_tail_min_v = tail_high * (tail_high le tail_low) + tail_low * (tail_high gt tail_low)
 print vce_tail_min_v
+
+* waveforms for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata modes.txt vocm vce idd v(range) v(pd)
 .endc
 .end

@@ -3,28 +3,30 @@
 
 .subckt gs_pair inp inn outp outn e1 e2 rfp rfn vrc gnd
 
-* Q1, Q2: 32 units of Nx=1 at 0.25 mA, so the 10 % area spread averages and
-* the current density stays well below high injection
+* Q1, Q2
+* Each side is 32 units of Nx=1 at 0.25 mA, so the kit's 10 % area spread
+* averages over the instances and the current density stays far from high injection.
 XQ1 outp inp e1 gnd gs_pair_side
 XQ2 outn inn e2 gnd gs_pair_side
 
 * collector loads
-XRC1 vrc outp gnd rppd w=6u l=3.89u
+XRC1 vrc outp gnd rppd w=6u l=3.89u        ; 180 ohm, sets the steering range of the CM loop
 XRC2 vrc outn gnd rppd w=6u l=3.89u
 
-* Re, low range value, switch branch in parallel for the high range
-XRE e1 e2 gnd rppd w=20u l=1.365u
+* Re, low range value
+XRE e1 e2 gnd rppd w=20u l=1.365u          ; 21.2 ohm from the calculator, rppd for its low TC
 
 * Rf, high range value
-XRF1 outp inp gnd rppd w=2u l=2.07u
+XRF1 outp inp gnd rppd w=2u l=2.07u        ; 303 ohm from the calculator
 XRF2 outn inn gnd rppd w=2u l=2.07u
 
-* Rf branch segments, PMOS switch in gs_range closes them for the low range
-XRS1 outp rfp gnd rppd w=2u l=2.37u
+* Rf branch segments, closed by the PMOS switches for the low range
+XRS1 outp rfp gnd rppd w=2u l=2.37u        ; 342 ohm, with the switch 447 ohm
 XRS2 outn rfn gnd rppd w=2u l=2.37u
 
-* cross-coupled neutralization, equal to the Ccb of one side (59 fF at tt),
-* cancels the Miller charge so the match and Rollett k hold to 30 GHz
+* neutralization
+* Each capacitor equals the collector-base capacitance of one side (59 fF at tt),
+* so the Miller charge cancels and the match and the Rollett k hold to 30 GHz.
 XCN1 inn outp cap_cmim w=6.3u l=6.3u
 XCN2 inp outn cap_cmim w=6.3u l=6.3u
 
@@ -33,7 +35,7 @@ XCO1 outp gnd cparasitic c=15f
 XCO2 outn gnd cparasitic c=15f
 XCI1 inp gnd cparasitic c=15f
 XCI2 inn gnd cparasitic c=15f
-XCE1 e1 gnd cparasitic c=10f
-XCE2 e2 gnd cparasitic c=10f
+XCE1 e1 gnd cparasitic c=40f               ; runs along the 80 tail units
+XCE2 e2 gnd cparasitic c=40f
 
 .ends gs_pair

@@ -4,7 +4,6 @@ import math
 import os
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -88,8 +87,7 @@ def test_resistor_formula_matches_kit(kind, width, length, corner, temp):
     deck = (f"* resistor\n.lib {design.MODELS}/models/cornerRES.lib res_{corner}\n.temp {temp}\n"
             f"xr a 0 0 {kind} w={width} l={length}\nva a 0 1\n"
             f".control\nop\nlet ohms = -1 / i(va)\necho ohms = $&ohms\n.endc\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        ohms = design._values(design._ngspice(deck, Path(folder)), "ohms")[0]
+    ohms = design._values(design._ngspice(deck), "ohms")[0]
     assert design.resistance(kind, width, length, corner, temp) == pytest.approx(ohms, rel=0.01)
 
 

@@ -213,13 +213,16 @@ def length_for(kind, ohms, width):
 
 # ngspice operating points
 
-def _ngspice(deck, folder):
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\n"
-        + "".join(f"osdi {path}\n" for path in sorted((MODELS / "osdi").glob("*.osdi"))))
-    (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+def _ngspice(deck):
+    """Run a deck in a folder of its own and return its output."""
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        (folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ngbehavior=hsa\n"
+            + "".join(f"osdi {path}\n" for path in sorted((MODELS / "osdi").glob("*.osdi"))))
+        (folder / "run.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     text = done.stdout + done.stderr
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|Timestep too small", text):
         raise RuntimeError(f"ngspice failed:\n{text[-2000:]}")
@@ -261,8 +264,7 @@ def pair_operating_point(corner="tt", tail=TAIL_CURRENT):
             f"vb b 0 {BASE_VOLTS}\nvc c 0 {COLLECTOR_VOLTS}\nit e 0 {tail}\n"
             f"xside c b e 0 gs_pair_side\n"
             f".control\nop\n{probes}showmod q.xside.xq1.qnpn13g2 : re rbx xre xrb tnom cbco\n.endc\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        text = _ngspice(deck, Path(folder))
+    text = _ngspice(deck)
     model = {name: float(value) for name, value in re.findall(r"(?m)^\s+(re|rbx|xre|xrb|tnom|cbco)\s+(\S+)", text)}
     if len(model) < 6:
         raise RuntimeError("showmod gave no RE or RBX")
@@ -285,8 +287,7 @@ def unit_transconductance_ac(corner="tt", frequency=1e9):
             f"it e 0 {TAIL_CURRENT / pair_units()}\nce e 0 1\nxq c b e 0 npn13G2 Nx=1\n"
             f".control\nop\necho unit_ic = $&@q.xq.qnpn13g2[ic]\n"
             f"ac lin 1 {frequency} {frequency}\nlet y21 = mag(i(vc))\necho y21 = $&y21\n.endc\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        text = _ngspice(deck, Path(folder))
+    text = _ngspice(deck)
     return _values(text, "y21")[0], _values(text, "unit_ic")[0]
 
 
@@ -307,8 +308,7 @@ def switch_resistances(corner="tt"):
                 f".control\ndc {source} {volts - 1e-3} {volts + 1e-3} 1e-3\n"
                 f"let drop = {across}\nlet ohms = abs(drop[2] - drop[0]) / abs(i({source})[2] - i({source})[0])\n"
                 f"echo {name} = $&ohms\n.endc\n.end\n")
-        with tempfile.TemporaryDirectory() as folder:
-            found[name] = _values(_ngspice(deck, Path(folder)), name)[0]
+        found[name] = _values(_ngspice(deck), name)[0]
     return found["re_switch"], found["rf_switch"]
 
 

@@ -1,0 +1,33 @@
+# Design notes
+
+Failures met while bringing the gain block up, each with its cause and the fix. Figures are from the schematic unless a note says otherwise, and each names the run that gave it.
+
+## Pair and range switches
+
+**Rollett k fell to 0.63 near 28 GHz.** The first cut of the core, with ideal tails and steering in a scratch testbench at tt, had k below 1 from 6 GHz up and S11 and S22 near -12 dB at 5 GHz. The cause is the Miller charge of the pair. The 32 Nx=1 units of one side hold about 60 fF of collector-base capacitance (inner junction, the extrinsic junction and the overlap), and with a gain of about 4 it puts some 320 fF on each input, so the port match and k collapse above a few GHz. Series base and collector resistors of 10 ohm reached k = 1.09 in the same testbench, but the bandwidth fell below 8 GHz. We added cross-coupled neutralization instead: a 60 fF MIM from each collector to the opposite base (XCN1, XCN2), sized by the design calculator from the pair's own Ccb at tt. The same testbench then gave k_min 1.17 (at 100 MHz, set by the resistive feedback), 15.8 GHz of bandwidth and S11 and S22 better than -15 dB to 5 GHz. Over-neutralization (90 fF) brings k below 1 near 28 GHz again, so the capacitor tracks the pair's Ccb, and both move with the kit's wcs and bcs corners.
+
+**gm taken as VT/Ic was 12 % off.** At 0.25 mA per Nx=1 unit the kit's model gives 1/gm = 3.63 ohm for one side against VT/Ic = 3.24 ohm (emission coefficient, self-heating and base charge). The design calculator therefore reads gm, rpi, RE and rb from an ngspice operating point of the pair as built, and its test compares the result with an AC run of one unit.
+
+**The Re switch branch had no room for its rsil segment.** The branch must be about 14 ohm in all. An rsil segment of one or two ohm is below the end resistance of any practical rsil width, so the branch is the NMOS alone (w = 174 um, about 14 ohm on at tt), sized by the calculator.
+
+**The gain spread over the corners was 2.4 dB (high range) and 2.1 dB (low range).** `signoff sim signoff/gainstage.toml sp tran` over all corners gave 10.85 dB at ss_hot in the high range, below the 11 dB limit, and S11 of -9.6 dB at ss_hot in the low range. The cause is Re in rsil, whose +3100 ppm/K and wcs sheet add about 34 % at ss_hot, on top of the pair's 1/gm rising with temperature. Re is now rppd (170 ppm/K). The same run then gave 11.25 dB to 13.13 dB in the high range and 6.09 dB to 6.67 dB in the low range, and S11 of -10.1 dB at ss_hot. The high range is still tight at ss_hot, where the NMOS switch and 1/gm rise together.
+
+## Tails
+
+**20 tail units missed the offset budget.** With 20 units at 0.4 mA and 100 mV of degeneration the tails mismatched by 1.06 % sigma (30 samples at tt, in the block testbench), not the 0.3 % of the budget. The kit's 10 % area draw scales each unit's internal emitter resistance (11 mV at 0.4 mA) as well as its saturation current, so each unit spreads by 2.8 %. The whole block's offset was 1.5 mV to 1.6 mV in the low range at 27 C. The tails are now 80 units per side at 0.1 mA with 1 kohm each, which gives 0.26 %, and the block's offset is 1.21 mV at 85 C in the low range (`signoff run`). The cost is about 262 fF on each emitter node instead of 69 fF, which the k and bandwidth runs include.
+
+**The mirror ratio moved with temperature.** A reference at a quarter of the tail density moved the ratio by about 5 % over -20 C to 85 C, and an rsil section that cancelled the drift left 4 % at the resistor corners. The reference is now one more tail unit at the same density, so the ratio of 80 holds within 0.1 % at every corner.
+
+**The reference broke down at zero supply.** The bench's iref source forces its current even with vcc at 0 V, while the beta helper holds the base line at vcc, so the reference collector rose to 25 V in the ramp testbench. A PMOS clamp (XMclamp) returns iref to vcc once the node is about 0.9 V above it, and it is off in use.
+
+**The reference saw more than 1.5 V in transients.** Fed through a resistor from the iref node, its collector reached 1.75 V on the pd edge and 1.62 V on the supply ramp. It is now fed through an NMOS diode (XMref), which holds it near the tap node less a threshold.
+
+**The reference loop rang.** With no capacitor it overshot by 50 % on a current step, and with 80 units on the base line 0.9 pF still left 4.5 % at ff_cold. A 1.5 pF MIM on the iref node brings it to 0.2 %.
+
+## Common-mode loop
+
+**The smallest steering device could not be driven.** A 100 um steering PMOS with 50 ohm to 75 ohm of degeneration reached the ss need only with its gate at 0.2 V to 0.4 V, where the NMOS error amplifier has no gain left. The steering devices are 150 um with 40 ohm, sized for the ss need with the gate at about 0.72 V, so their ground-gate current is 6 mA to 7 mA rather than a little above the need. The modes runs show no npn13G2 above 1.31 V at any corner, start-up and pin changes included.
+
+**The loop gain fell to 15 dB at ss_hot.** Both the amplifier output and the steering devices were near the edge of saturation with their wells on vcc. Tying each steering well to its source and using 40 ohm of degeneration raised it to 19.6 dB, and the phase margin stays above 68 degrees at every corner.
+
+**The output sat 55 mV above the input.** The error amplifier's mirror load at 4 um needed about 1.5 V, so its drain sat far from ctl and the amplifier had a systematic offset. At 10 um the output common mode is 50 mV above the input's as intended.
