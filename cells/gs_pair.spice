@@ -9,20 +9,24 @@
 XQ1 outp inp e1 gnd gs_pair_side
 XQ2 outn inn e2 gnd gs_pair_side
 
-* collector loads
-XRC1 vrc outp gnd rppd w=6u l=3.89u        ; 180 ohm, sets the steering range of the CM loop
-XRC2 vrc outn gnd rppd w=6u l=3.89u
+* collector loads, 180 ohm, which sets the steering range of the CM loop
+* The area is for matching. Each Rc is two segments in series because a single
+* 8 um segment slowed some ngspice transients thirtyfold.
+XRC1 vrc rca gnd rppd w=12u l=3.885u
+XRC2 rca outp gnd rppd w=12u l=3.885u
+XRC3 vrc rcb gnd rppd w=12u l=3.885u
+XRC4 rcb outn gnd rppd w=12u l=3.885u
 
 * Re, low range value
 XRE e1 e2 gnd rppd w=20u l=1.365u          ; 21.2 ohm from the calculator, rppd for its low TC
 
 * Rf, high range value
-XRF1 outp inp gnd rppd w=2u l=2.07u        ; 303 ohm from the calculator
-XRF2 outn inn gnd rppd w=2u l=2.07u
+XRF1 outp inp gnd rppd w=2u l=2.125u       ; 310 ohm from the calculator
+XRF2 outn inn gnd rppd w=2u l=2.125u
 
 * Rf branch segments, closed by the PMOS switches for the low range
-XRS1 outp rfp gnd rppd w=2u l=2.37u        ; 342 ohm, with the switch 447 ohm
-XRS2 outn rfn gnd rppd w=2u l=2.37u
+XRS1 outp rfp gnd rppd w=2u l=2.255u       ; 327 ohm, with the switch 433 ohm
+XRS2 outn rfn gnd rppd w=2u l=2.255u
 
 * neutralization
 * Each capacitor equals the collector-base capacitance of one side (59 fF at tt),

@@ -128,4 +128,4 @@ def test_calculator_runs():
                           timeout=300, env=os.environ)
     assert done.returncode == 0, done.stderr
     assert "| high |" in done.stdout and "| low |" in done.stdout
-    assert "XCN1" in done.stdout and math.isfinite(float(done.stdout.split("Re switch ")[1].split()[0]))
+    assert "XCN1" in done.stdout and math.isfinite(float(done.stdout.split("Re switch branches ")[1].split()[0]))

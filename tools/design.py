@@ -41,7 +41,9 @@ PORT = 50.0
 INPUT_SHUNT = 10e3
 OUTPUT_SHUNT = 1 / (1 / 5e3 + 1 / 5.4e3)
 
-TARGETS_DB = {"high": 12.5, "low": 6.5}
+# The high range aims 0.25 dB above its nominal 12.5 dB, which centres the
+# spread over the corners and the resistor-transistor crossings in 11 dB to 14 dB.
+TARGETS_DB = {"high": 12.75, "low": 6.5}
 
 # Poly resistors of the kit: sheet resistance per corner, end resistance, width bias, TCs
 RESISTORS = {
@@ -292,11 +294,11 @@ def unit_transconductance_ac(corner="tt", frequency=1e9):
 
 
 def switch_resistances(corner="tt"):
-    """On-resistance of the Re switch (high range) and of one Rf switch (low range)."""
+    """Resistance of the Re switch branches as built (high range) and of one Rf switch (low range)."""
     _, vdd, temp, _ = CORNERS[corner]
     emitter = BASE_VOLTS - 0.8
     found = {}
-    for name, level, source, volts, across in (("re_switch", vdd, "ve2", emitter, "v(e1) - v(e2)"),
+    for name, level, source, volts, across in (("re_branch", vdd, "ve2", emitter, "v(e1) - v(e2)"),
                                                ("rf_switch", 0.0, "vinp", BASE_VOLTS, "v(rfp) - v(inp)")):
         deck = (f"* range switch resistance\n{_models(corner, 'mos', 'res')}"
                 f".include {ROOT}/cells/gs_range.spice\n.temp {temp}\n"
@@ -309,14 +311,7 @@ def switch_resistances(corner="tt"):
                 f"let drop = {across}\nlet ohms = abs(drop[2] - drop[0]) / abs(i({source})[2] - i({source})[0])\n"
                 f"echo {name} = $&ohms\n.endc\n.end\n")
         found[name] = _values(_ngspice(deck), name)[0]
-    return found["re_switch"], found["rf_switch"]
-
-
-def switch_width():
-    found = re.search(r"(?im)^XMSW\s.*\bw=([\d.]+)u", (ROOT / "cells/gs_range.spice").read_text())
-    if not found:
-        raise RuntimeError("gs_range.spice has no XMSW with a width in um")
-    return float(found[1]) * 1e-6
+    return found["re_branch"], found["rf_switch"]
 
 
 # Sizing
@@ -326,7 +321,7 @@ class Sizing:
     device: Device
     high: HalfCircuit
     low: HalfCircuit
-    re_switch_on: float
+    re_branch_on: float
     rf_switch_on: float
 
     @property
@@ -349,15 +344,15 @@ class Sizing:
 
 def size(corner="tt", rc=RC):
     device = pair_operating_point(corner)
-    re_switch_on, rf_switch_on = switch_resistances(corner)
+    re_branch_on, rf_switch_on = switch_resistances(corner)
     return Sizing(device, size_range(device, TARGETS_DB["high"], rc), size_range(device, TARGETS_DB["low"], rc),
-                  re_switch_on, rf_switch_on)
+                  re_branch_on, rf_switch_on)
 
 
 def geometry(sizing, rc=RC):
     """Resistor lengths at the widths that the netlist uses."""
     return [
-        ("XRC1, XRC2", "rppd", 6e-6, rc),
+        ("XRC1 to XRC4, two in series per side", "rppd", 12e-6, rc / 2),
         ("XRE", "rppd", 20e-6, sizing.re_fixed),
         ("XRF1, XRF2", "rppd", 2e-6, sizing.rf_fixed),
         ("XRS1, XRS2", "rppd", 2e-6, sizing.rf_segment),
@@ -369,7 +364,7 @@ def report(sizing, rc=RC):
     lines = [
         f"pair side at tt: Ic {device.ic * 1e3:.3f} mA, 1/gm {1 / device.gm:.3f} ohm (VT/Ic {BOLTZMANN * 300.15 / CHARGE / device.ic:.3f}), "
         f"rpi {device.rpi:.1f} ohm, RE {device.re:.3f} ohm, rb {device.rb:.3f} ohm",
-        f"switch on-resistance: Re switch {sizing.re_switch_on:.2f} ohm, Rf switch {sizing.rf_switch_on:.1f} ohm",
+        f"as built: Re switch branches {sizing.re_branch_on:.2f} ohm, Rf switch {sizing.rf_switch_on:.1f} ohm",
         "",
         "| Range | Re between emitters (ohm) | Rf (ohm) | S21 (dB) | S11 (dB) | S22 (dB) |",
         "|---|---|---|---|---|---|",
@@ -382,8 +377,7 @@ def report(sizing, rc=RC):
         lines.append(f"| {name} | {kind} | {width * 1e6:g} | {ohms:.2f} | {length_for(kind, ohms, width) * 1e6:.3f} |")
     side = math.sqrt(device.ccb / MIM_AREA)
     lines.append(f"| XCN1, XCN2 | cap_cmim | {side * 1e6:.2f} | {device.ccb * 1e15:.1f} fF | {side * 1e6:.2f} |")
-    width = switch_width()
-    lines.append(f"| XMSW | sg13_hv_nmos | {width * sizing.re_switch_on / sizing.re_branch * 1e6:.1f} | {sizing.re_branch:.2f} | 0.45 |")
+    lines.append(f"| Re switch branches in parallel | sg13_hv_nmos and rppd | | {sizing.re_branch:.2f} | |")
     return "\n".join(lines)
 
 
@@ -393,17 +387,17 @@ def corner_sweep(sizing, rc=RC):
     lines = ["| Corner | S21 high | S11 high | S22 high | S21 low | S11 low | S22 low |", "|---|---|---|---|---|---|---|"]
     for corner, (_, _, temp, passive) in CORNERS.items():
         device = pair_operating_point(corner)
-        re_switch_on, rf_switch_on = switch_resistances(corner)
+        re_branch_on, rf_switch_on = switch_resistances(corner)
 
         def value(name):
             kind, width, length = widths[name]
             return resistance(kind, width, length, passive, temp)
 
         re_fixed = value("XRE")
-        re_branch = re_switch_on
+        re_branch = re_branch_on
         rf_fixed = value("XRF1, XRF2")
         rf_branch = value("XRS1, XRS2") + rf_switch_on
-        rc_corner = value("XRC1, XRC2")
+        rc_corner = 2 * value("XRC1 to XRC4, two in series per side")
         high = HalfCircuit(device, 0.5 / (1 / re_fixed + 1 / re_branch), rf_fixed, rc_corner)
         low = HalfCircuit(device, 0.5 * re_fixed, 1 / (1 / rf_fixed + 1 / rf_branch), rc_corner)
         cells = [f"{half.s21_db:.2f} | {20 * math.log10(abs(half.s11)):.1f} | {20 * math.log10(abs(half.s22)):.1f}"

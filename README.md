@@ -43,24 +43,24 @@ Each row of the specification at the typical corner (tt: 2.5 V, 27 C, typical de
 
 | Row | Limit | tt | Worst over corners | Where |
 |---|---|---|---|---|
-| S21 at 1 GHz, high range | 11 to 14 dB | 12.38 dB | 11.25 dB | ss_hot |
+| S21 at 1 GHz, high range | 11 to 14 dB | 12.63 dB | 11.79 dB | ss_hot |
 | S21 at 1 GHz, low range | 5 to 8 dB | 6.47 dB | 6.09 dB | ff_hot |
 | -3 dB bandwidth, high range | at least 8 GHz | 14.5 GHz | 11.6 GHz | ss_hot |
-| worst S11, 100 MHz to 5 GHz, both ranges | at most -10 dB | -12.9 dB | -10.1 dB | ss_hot, high range |
-| worst S22, 100 MHz to 5 GHz, both ranges | at most -10 dB | -15.3 dB | -12.2 dB | ff_cold, high range |
-| least Rollett k, 100 MHz to 30 GHz | above 1 | 1.18 | 1.15 | ff_cold, high range |
+| worst S11, 100 MHz to 5 GHz, both ranges | at most -10 dB | -12.8 dB | -10.5 dB | ss_hot, low range |
+| worst S22, 100 MHz to 5 GHz, both ranges | at most -10 dB | -15.2 dB | -12.6 dB | ff_cold, high range |
+| least Rollett k, 100 MHz to 30 GHz | above 1 | 1.17 | 1.15 | ff_cold, high range |
 | greatest abs(Delta), 100 MHz to 30 GHz | below 1 | 0.68 | 0.73 | ss_hot, high range |
-| noise figure at 1 GHz, high range | at most 7 dB | 2.25 dB | 2.98 dB | ss_hot |
-| input offset sigma, no trim, 30 samples | at most 1.5 mV | 1.21 mV (low range, 85 C) | tt only | |
-| common-mode loop phase margin | at least 60 deg | 69.2 deg | 68.7 deg | ss_cold, high range |
+| noise figure at 1 GHz, high range | at most 7 dB | 2.19 dB | 2.81 dB | ss_hot |
+| input offset sigma, no trim, 30 samples | at most 1.5 mV | 1.32 mV (low range, 85 C) | tt only | |
+| common-mode loop phase margin | at least 60 deg | 69.0 deg | 68.6 deg | ss_cold, high range |
 | supply current | at most 24 mA | 16.8 mA | tt only | |
-| output common mode, each range | 1.40 V to 1.50 V | 1.458 V to 1.463 V | 1.451 V to 1.465 V | ss_hot, ff_hot |
+| output common mode, each range | 1.40 V to 1.50 V | 1.457 V to 1.463 V | 1.451 V to 1.465 V | ss_hot, ff_hot |
 | greatest npn13G2 collector-emitter, enabled | at most 1.5 V | 1.25 V | 1.30 V | ss_cold |
 | greatest npn13G2 collector-emitter, powered down | at most 1.5 V | 1.25 V | 1.30 V | ss_cold |
-| output common mode after start-up | 1.40 V to 1.50 V | 1.458 V | 1.451 V to 1.459 V | ss_hot, ff_hot |
-| transient gain, 1 GHz tone, high range | 11 to 14 dB | 12.38 dB | 11.25 dB | ss_hot |
+| output common mode after start-up | 1.40 V to 1.50 V | 1.457 V | 1.451 V to 1.459 V | ss_hot, ff_hot |
+| transient gain, 1 GHz tone, high range | 11 to 14 dB | 12.62 dB | 11.79 dB | ss_hot |
 | model against transistors, S21 at 1 GHz | within 0.5 dB | not built | | |
-| noise figure, stretch | at most 5 dB | 2.25 dB | 2.98 dB | ss_hot |
+| noise figure, stretch | at most 5 dB | 2.19 dB | 2.81 dB | ss_hot |
 | bandwidth, stretch | at least 12 GHz | 14.5 GHz | 11.6 GHz (missed) | ss_hot |
 
 The offset is simulated at tt only, at 27 C and 85 C in both ranges, as the specification sets it. Curves of the S-parameters and of the modes run are in `doc/datasheet.md`.

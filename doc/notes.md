@@ -8,13 +8,13 @@ Failures met while bringing the gain block up, each with its cause and the fix. 
 
 **gm taken as VT/Ic was 12 % off.** At 0.25 mA per Nx=1 unit the kit's model gives 1/gm = 3.63 ohm for one side against VT/Ic = 3.24 ohm (emission coefficient, self-heating and base charge). The design calculator therefore reads gm, rpi, RE and rb from an ngspice operating point of the pair as built, and its test compares the result with an AC run of one unit.
 
-**The Re switch branch had no room for its rsil segment.** The branch must be about 14 ohm in all. An rsil segment of one or two ohm is below the end resistance of any practical rsil width, so the branch is the NMOS alone (w = 174 um, about 14 ohm on at tt), sized by the calculator.
+**The gain spread over the corners was 2.4 dB (high range) and 2.3 dB (low range).** `signoff sim signoff/gainstage.toml sp tran` over all corners gave 10.85 dB at ss_hot in the high range, below the 11 dB limit, and S11 of -9.6 dB at ss_hot in the low range. The cause is Re in rsil, whose +3100 ppm/K and wcs sheet add about 34 % at ss_hot, on top of the pair's 1/gm rising with temperature. Re is now rppd (170 ppm/K). The same run then gave 11.25 dB to 13.13 dB in the high range and 6.09 dB to 6.67 dB in the low range, and S11 of -10.1 dB at ss_hot.
 
-**The gain spread over the corners was 2.4 dB (high range) and 2.1 dB (low range).** `signoff sim signoff/gainstage.toml sp tran` over all corners gave 10.85 dB at ss_hot in the high range, below the 11 dB limit, and S11 of -9.6 dB at ss_hot in the low range. The cause is Re in rsil, whose +3100 ppm/K and wcs sheet add about 34 % at ss_hot, on top of the pair's 1/gm rising with temperature. Re is now rppd (170 ppm/K). The same run then gave 11.25 dB to 13.13 dB in the high range and 6.09 dB to 6.67 dB in the low range, and S11 of -10.1 dB at ss_hot. The high range is still tight at ss_hot, where the NMOS switch and 1/gm rise together.
+**The Re switch alone set the high-range spread.** An rsil segment in the switch branch would have been below the end resistance of any practical width, so the branch was the NMOS alone (w = 174 um, 14 ohm at tt). Its on-resistance runs from about 9 ohm to 22 ohm over the corners, and at the resistor-transistor crossings the review's model put the high-range S21 at 10.7 dB and 14.1 dB. The branch is now two NMOS and rppd pairs in parallel, each half resistor, which halves the switch's share of the spread. The calculator also aims the high range 0.25 dB above 12.5 dB, because the spread sits lower than the nominal. Signoff run then gave 11.79 dB to 13.11 dB over the corners, and a scratch configuration with the two crossings as extra corners gave 11.16 dB (ss, passives bcs, 85 C) and 13.84 dB (ff, passives wcs, -20 C), inside the limits by 0.16 dB. The crossing runs as a whole are still to be made.
 
 ## Tails
 
-**20 tail units missed the offset budget.** With 20 units at 0.4 mA and 100 mV of degeneration the tails mismatched by 1.06 % sigma (30 samples at tt, in the block testbench), not the 0.3 % of the budget. The kit's 10 % area draw scales each unit's internal emitter resistance (11 mV at 0.4 mA) as well as its saturation current, so each unit spreads by 2.8 %. The whole block's offset was 1.5 mV to 1.6 mV in the low range at 27 C. The tails are now 80 units per side at 0.1 mA with 1 kohm each, which gives 0.26 %, and the block's offset is 1.21 mV at 85 C in the low range (`signoff run`). The cost is about 262 fF on each emitter node instead of 69 fF, which the k and bandwidth runs include.
+**20 tail units missed the offset budget.** With 20 units at 0.4 mA and 100 mV of degeneration, the difference of the two tails over their mean spread by 1.06 % sigma (30 samples at tt, in the tail's own testbench), about twice what the plan budgeted. The kit's 10 % area draw scales each unit's internal emitter resistance (11 mV at 0.4 mA) as well as its saturation current. With those tails the whole block's offset was 1.5 mV to 1.6 mV sigma in the low range at 27 C (30 samples, with the other blocks as they stood then), against 1.5 mV. The tails are now 80 units per side at 0.1 mA with 1 kohm each, which gives 0.26 %, and signoff run gives 1.21 mV in the low range at 85 C, the worst case. The cost is about 262 fF on each emitter node instead of 69 fF, which the k and bandwidth runs include.
 
 **The mirror ratio moved with temperature.** A reference at a quarter of the tail density moved the ratio by about 5 % over -20 C to 85 C, and an rsil section that cancelled the drift left 4 % at the resistor corners. The reference is now one more tail unit at the same density, so the ratio of 80 holds within 0.1 % at every corner.
 
@@ -31,3 +31,20 @@ Failures met while bringing the gain block up, each with its cause and the fix. 
 **The loop gain fell to 15 dB at ss_hot.** Both the amplifier output and the steering devices were near the edge of saturation with their wells on vcc. Tying each steering well to its source and using 40 ohm of degeneration raised it to 19.6 dB, and the phase margin stays above 68 degrees at every corner.
 
 **The output sat 55 mV above the input.** The error amplifier's mirror load at 4 um needed about 1.5 V, so its drain sat far from ctl and the amplifier had a systematic offset. At 10 um the output common mode is 50 mV above the input's as intended.
+
+## Offset budget
+
+**The offset sat close to its limit.** After the switch branches were split, the signoff run gave 1.43 mV sigma in the low range at 85 C, against 1.5 mV. A change of netlist also reshuffles the kit's random draws among the devices, and the sigma of 30 samples is only known to about 13 %, so the margin was too thin. We ran the offset bench once per group of devices, with the kit's mismatch switched off (mm_ok=0) in every other group, in scratch copies of the project (`signoff sim signoff/gainstage.toml offset --at high_range=0 --at temp=85`, 30 samples each):
+
+| Group | Offset sigma, low range, 85 C |
+|---|---|
+| pair, 32 units per side | 1.09 mV |
+| steering sources and their degeneration | 0.56 mV |
+| Rc | 0.47 mV |
+| tails and reference | 0.37 mV |
+| Rf, Re and the range switches | 0.04 mV |
+| rest of the common-mode loop | below 0.01 mV |
+
+Rc and the steering sources were well above the plan's budget of 0.2 mV and 0.4 mV. Rc is now four times the area (two segments of w = 12 um and l = 3.885 um in series), and signoff run gives 1.32 mV for the whole block in the same place. The steering sources are left as they are for now, because a larger area costs drain capacitance on the outputs, which S22 and the bandwidth pay for. Closing this margin belongs with the mismatch work.
+
+**One long Rc segment slowed the transients.** With each Rc as a single rppd of w = 12 um and l = 8.04 um, the tran bench with the planted Rf-switch fault applied took 14.5 minutes at tt instead of 25 s, which made the faults check of signoff run take 887 s. The log showed no error, and we have not found the cause inside the kit's r3_cmc model. Two segments of half the length in series, with the same area, brought the faulted run back to 24 s and the faults check to 20 s.
