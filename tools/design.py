@@ -56,7 +56,7 @@ GRID = 5e-9
 MIM_AREA = 1.5e-3
 
 
-# Reference analysis, shunt-series feedback amplifier, equations 3.12 and 3.15
+# Shunt-series feedback amplifier analysis, section 3.2.2, equations 3.12 and 3.15
 
 def reference_rf(beta, rpi, r, re):
     return 2 * beta * r**2 / (rpi + beta * re)
