@@ -394,11 +394,10 @@ def corner_sweep(sizing, rc=RC):
             return resistance(kind, width, length, passive, temp)
 
         re_fixed = value("XRE")
-        re_branch = re_branch_on
         rf_fixed = value("XRF1, XRF2")
         rf_branch = value("XRS1, XRS2") + rf_switch_on
         rc_corner = 2 * value("XRC1 to XRC4, two in series per side")
-        high = HalfCircuit(device, 0.5 / (1 / re_fixed + 1 / re_branch), rf_fixed, rc_corner)
+        high = HalfCircuit(device, 0.5 / (1 / re_fixed + 1 / re_branch_on), rf_fixed, rc_corner)
         low = HalfCircuit(device, 0.5 * re_fixed, 1 / (1 / rf_fixed + 1 / rf_branch), rc_corner)
         cells = [f"{half.s21_db:.2f} | {20 * math.log10(abs(half.s11)):.1f} | {20 * math.log10(abs(half.s22)):.1f}"
                  for half in (high, low)]

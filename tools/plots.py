@@ -30,9 +30,9 @@ def sparameters():
         frequency, single = sparam.read_wrdata(RUNS / f"sp/tt_high_range_{high}/sparam.txt")
         sdd = sparam.differential(single)
         label = "high range" if high else "low range"
-        axes[0].semilogx(frequency / 1e9, 20 * np.log10(abs(sdd[:, 1, 0])), style, color="C0", label=f"Sdd21, {label}")
-        axes[1].semilogx(frequency / 1e9, 20 * np.log10(abs(sdd[:, 0, 0])), style, color="C1", label=f"Sdd11, {label}")
-        axes[1].semilogx(frequency / 1e9, 20 * np.log10(abs(sdd[:, 1, 1])), style, color="C2", label=f"Sdd22, {label}")
+        axes[0].semilogx(frequency / 1e9, sparam.db(abs(sdd[:, 1, 0])), style, color="C0", label=f"Sdd21, {label}")
+        axes[1].semilogx(frequency / 1e9, sparam.db(abs(sdd[:, 0, 0])), style, color="C1", label=f"Sdd11, {label}")
+        axes[1].semilogx(frequency / 1e9, sparam.db(abs(sdd[:, 1, 1])), style, color="C2", label=f"Sdd22, {label}")
     axes[0].set_ylabel("gain (dB)")
     axes[1].set_ylabel("reflection (dB)")
     axes[1].axhline(-10, color="grey", linewidth=0.8)
