@@ -1,12 +1,14 @@
 # Gain block: main job, tests and sign-off
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise offset cmloop modes tran
 CORNER ?= tt
 
-.PHONY: typical check test signoff pending arrays design bench plots probes
+.PHONY: typical check test layout rules signoff pending arrays design bench plots probes \
+	layout-png crossings cmkick offset-groups input-capacitance rc-compare couplings
 
 # whole circuit at the typical corner, with its table of results
 typical:
@@ -14,13 +16,21 @@ typical:
 	@echo
 	@cat build/typical/spec/table.md
 
-# every test, then sign-off on each configuration, then what is still open
-check: test signoff pending
+# every test, the drawn core and its own rule checks, then sign-off on each configuration,
+# then what is still open
+check: test layout rules signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core, from the kit's PCells
+layout:
+	$(LAYOUT_PYTHON) layout/gs_core.py
+
+rules: layout
+	$(LAYOUT_PYTHON) tools/rules.py build/gds/gs_core.gds
+
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -44,3 +54,33 @@ plots:
 
 probes:
 	$(PYTHON) tools/vce_probes.py
+
+# picture of the drawn core for the datasheet
+layout-png: layout
+	$(LAYOUT_PYTHON) tools/layout_png.py build/gds/gs_core.gds doc/gs_core.png
+
+# runs outside CI, whose results go into doc/
+# each bench at the crossings of the specification's ranges (doc/crossings.md)
+crossings:
+	$(PYTHON) tools/crossings.py
+
+# output common-mode ring-down at the locked corners, both ranges (build/cmkick/cmkick.md)
+cmkick:
+	$(PYTHON) tools/cmkick.py
+
+# offset sigma of each device group alone, low range at 85 C
+offset-groups:
+	$(PYTHON) tools/offset_groups.py
+
+# input capacitance by device group at ss_hot
+input-capacitance:
+	$(PYTHON) tools/cin_groups.py --corner ss_hot
+
+# sp at tt on the capacitance-only and on an RC extraction of the core
+rc-compare: layout
+	$(PYTHON) tools/rc_compare.py
+
+# wiring capacitance of the extracted core and the couplings between its ports
+couplings: layout
+	$(SIGNOFF) extract signoff/core.toml gs_core
+	$(PYTHON) tools/couplings.py build/extracted/gs_core.spice

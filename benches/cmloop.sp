@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=2.5
 .param high_range=1
+.param vicm=1.4
 .include ../cells/gs_core.spice
 .include ../cells/gs_tail.spice
 .include ../cells/gs_cmfb.spice
@@ -25,7 +26,7 @@ vinject gate ctl dc 0 ac 1
 iinject 0 gate dc 0 ac 0
 
 * source and load
-vcm cm 0 1.4
+vcm cm 0 {vicm}
 rsrcp cm inp 50
 rsrcn cm inn 50
 rload outp outn 100

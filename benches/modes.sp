@@ -1,22 +1,25 @@
-* Start-up, both ranges, power-down and enable of the whole circuit
+* Start-up in both ranges, range changes, power-down and enable of the whole circuit
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=2.5
+.param vicm=1.4
 .include ../cells/gainstage.spice
 
-* supply ramp with its reference current, 10 ns to 210 ns
-vcc vcc 0 pwl(0 0 10n 0 210n {vdd})
-iref vcc iref pwl(0 0 10n 0 210n 100u)
+* supply and reference current: ramp up at 10 ns, down at 4.6 us, up again at 5 us, 200 ns each
+vcc vcc 0 pwl(0 0 10n 0 210n {vdd} 4.6u {vdd} 4.8u 0 5u 0 5.2u {vdd})
+iref vcc iref pwl(0 0 10n 0 210n 100u 4.6u 100u 4.8u 0 5u 0 5.2u 100u)
 
-* pins: high range until 1.5 us, then low; power-down from 2.5 us to 3.5 us, 1 ns edges
-vrange range 0 pwl(0 0 10n 0 210n {vdd} 1.5u {vdd} 1.501u 0)
+* pins, 1 ns edges
+* range: high for the first start-up, low at 1.5 us, high at 3 us while powered down, low
+* from 4.5 us for the second start-up. pd: powered down from 2.5 us to 3.5 us.
+vrange range 0 pwl(0 0 10n 0 210n {vdd} 1.5u {vdd} 1.501u 0 3u 0 3.001u {vdd} 4.5u {vdd} 4.501u 0)
 vpd pd 0 pwl(0 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0)
 xdut inp inn outp outn iref range pd vcc 0 gainstage
 
-* source at 1.4 V through 50 ohm per side, powered from the same supply
-vcm cm 0 pwl(0 0 10n 0 210n 1.4)
+* source at 1.4 V through 50 ohm per side, powered with the supply
+vcm cm 0 pwl(0 0 10n 0 210n {vicm} 4.6u {vicm} 4.8u 0 5u 0 5.2u {vicm})
 rsrcp cm inp 50
 rsrcn cm inn 50
 
@@ -28,9 +31,11 @@ cpad2 outn 0 50f
 .option method=gear reltol=1e-4
 
 .control
-save vcc#branch inp inn range pd @n.xdut.xcmfb.xmsteerp.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern.nsg13_hv_pmos[ids]
+save vcc#branch inp inn range pd
+save @n.xdut.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]
+save @n.xdut.xcmfb.xmsteern1.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern2.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern3.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern4.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern5.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern6.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern7.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern8.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern9.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern10.nsg13_hv_pmos[ids] @n.xdut.xcmfb.xmsteern11.nsg13_hv_pmos[ids]
 * npn13G2 saves, written by tools/vce_probes.py from cells/ (make probes), do not edit
-* 226 devices, 164 distinct collector-emitter pairs
+* 242 devices, 164 distinct collector-emitter pairs
 save outn outp xdut.e1 xdut.e2 xdut.xtail.biasc xdut.xtail.biase
 save xdut.xtail.refc xdut.xtail.xside1.xu1.e xdut.xtail.xside1.xu10.e xdut.xtail.xside1.xu11.e xdut.xtail.xside1.xu12.e xdut.xtail.xside1.xu13.e
 save xdut.xtail.xside1.xu14.e xdut.xtail.xside1.xu15.e xdut.xtail.xside1.xu16.e xdut.xtail.xside1.xu17.e xdut.xtail.xside1.xu18.e xdut.xtail.xside1.xu19.e
@@ -60,15 +65,18 @@ save xdut.xtail.xside2.xu67.e xdut.xtail.xside2.xu68.e xdut.xtail.xside2.xu69.e 
 save xdut.xtail.xside2.xu72.e xdut.xtail.xside2.xu73.e xdut.xtail.xside2.xu74.e xdut.xtail.xside2.xu75.e xdut.xtail.xside2.xu76.e xdut.xtail.xside2.xu77.e
 save xdut.xtail.xside2.xu78.e xdut.xtail.xside2.xu79.e xdut.xtail.xside2.xu8.e xdut.xtail.xside2.xu80.e xdut.xtail.xside2.xu9.e xdut.xtail.xuref.e
 * end of npn13G2 saves
-tran 1n 5u 0 2n
+tran 1n 6.6u 0 2n
 
 let vocm = (v(outp) + v(outn)) / 2
 let idd = -1000 * i(vcc)
-let isteer1 = 1000 * abs(@n.xdut.xcmfb.xmsteerp.nsg13_hv_pmos[ids])
-let isteer2 = 1000 * abs(@n.xdut.xcmfb.xmsteern.nsg13_hv_pmos[ids])
+let isteer1 = 1000 * abs(@n.xdut.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteerp11.nsg13_hv_pmos[ids])
+let isteer2 = 1000 * abs(@n.xdut.xcmfb.xmsteern1.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern2.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern3.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern4.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern5.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern6.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern7.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern8.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern9.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern10.nsg13_hv_pmos[ids] + @n.xdut.xcmfb.xmsteern11.nsg13_hv_pmos[ids])
 
-* end of start-up, high range
-meas tran vocm_startup_v avg vocm from=1.3u to=1.5u
+* start-up, 300 ns after each supply ramp: high range, then low range
+meas tran vocm_startup_v avg vocm from=0.5u to=0.6u
+meas tran vocm_startup_v avg vocm from=5.5u to=5.6u
+
+* high range
 meas tran vocm_v avg vocm from=1.3u to=1.5u
 meas tran idd_ma avg idd from=1.3u to=1.5u
 meas tran isteer1_ma avg isteer1 from=1.3u to=1.5u
@@ -80,8 +88,16 @@ meas tran idd_ma avg idd from=2.3u to=2.5u
 meas tran isteer1_ma avg isteer1 from=2.3u to=2.5u
 meas tran isteer2_ma avg isteer2 from=2.3u to=2.5u
 
-* enabled again, low range
-meas tran vocm_v avg vocm from=4.8u to=5u
+* powered down, range changed to high at 3 us
+meas tran idd_pd_ma avg idd from=3.3u to=3.5u
+
+* released in the high range
+meas tran vocm_v avg vocm from=4.3u to=4.5u
+meas tran idd_ma avg idd from=4.3u to=4.5u
+
+* second start-up, low range
+meas tran vocm_v avg vocm from=6.4u to=6.6u
+meas tran idd_ma avg idd from=6.4u to=6.6u
 
 * collector-emitter voltages
 * npn13G2 probes, written by tools/vce_probes.py from cells/ (make probes), do not edit
@@ -735,7 +751,7 @@ let vce_tail = vce_tail * (vce_tail le probe) + probe * (vce_tail gt probe)
 
 * The windows overlap the pd edges by 10 ns so that each edge counts in both.
 meas tran vce_first max vce from=0 to=2.51u
-meas tran vce_second max vce from=3.49u to=5u
+meas tran vce_second max vce from=3.49u to=6.6u
 let vce_on_v = vce_first * (vce_first ge vce_second) + vce_second * (vce_first lt vce_second)
 meas tran vce_pd_v max vce from=2.49u to=3.51u
 print vce_on_v
@@ -743,7 +759,11 @@ print vce_on_v
 * least tail collector-emitter voltage, settled
 meas tran tail_high min vce_tail from=1.3u to=1.5u
 meas tran tail_low min vce_tail from=2.3u to=2.5u
+meas tran tail_released min vce_tail from=4.3u to=4.5u
+meas tran tail_restarted min vce_tail from=6.4u to=6.6u
 let vce_tail_min_v = tail_high * (tail_high le tail_low) + tail_low * (tail_high gt tail_low)
+let vce_tail_min_v = vce_tail_min_v * (vce_tail_min_v le tail_released) + tail_released * (vce_tail_min_v gt tail_released)
+let vce_tail_min_v = vce_tail_min_v * (vce_tail_min_v le tail_restarted) + tail_restarted * (vce_tail_min_v gt tail_restarted)
 print vce_tail_min_v
 
 * waveforms for the datasheet's plot

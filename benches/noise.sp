@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=2.5
 .param high_range=1
+.param vicm=1.4
 .include ../cells/gainstage.spice
 
 * supply, bias and pins
@@ -16,7 +17,7 @@ xdut inp inn outp outn iref range pd vcc 0 gainstage
 
 * differential source, 50 ohm per side at 1.4 V
 * The source and load resistors are noiseless, so the output noise is the block's own.
-vcm cm 0 1.4
+vcm cm 0 {vicm}
 vsig sig 0 dc 0 ac 1
 esrcp srcp cm sig 0 0.5
 esrcn srcn cm sig 0 -0.5

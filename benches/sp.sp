@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=2.5
 .param high_range=1
+.param vicm=1.4
 .include ../cells/gainstage.spice
 
 * supply, bias and pins
@@ -20,8 +21,8 @@ cpad2 outn 0 50f
 
 * four 50 ohm ports, the inputs at the source's 1.4 V
 * The output ports see the block through 1 F, so the DC point has no common-mode load.
-v1 inp 0 dc 1.4 ac 1 portnum 1 z0 50
-v2 inn 0 dc 1.4 ac 1 portnum 2 z0 50
+v1 inp 0 dc {vicm} ac 1 portnum 1 z0 50
+v2 inn 0 dc {vicm} ac 1 portnum 2 z0 50
 v3 port3 0 dc 0 ac 1 portnum 3 z0 50
 v4 port4 0 dc 0 ac 1 portnum 4 z0 50
 cblock3 outp port3 1

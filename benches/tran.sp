@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=2.5
 .param high_range=1
+.param vicm=1.4
 .include ../cells/gainstage.spice
 
 * supply, bias and pins
@@ -15,7 +16,7 @@ vpd pd 0 0
 xdut inp inn outp outn iref range pd vcc 0 gainstage
 
 * 10 mV peak differential tone from 50 ohm per side at 1.4 V
-vcm cm 0 1.4
+vcm cm 0 {vicm}
 vtone tone 0 dc 0 sin(0 10m 1g 1n)
 esrcp srcp cm tone 0 0.5
 esrcn srcn cm tone 0 -0.5

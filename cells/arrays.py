@@ -5,7 +5,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-PAIR_UNITS = 32
+PAIR_UNITS = 40
 TAIL_UNITS = 80
 
 

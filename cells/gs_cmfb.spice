@@ -2,10 +2,13 @@
 .subckt gs_cmfb inp inn outp outn vrc ctl gate ibias pd vcc gnd
 
 * power-down buffer
-XMINV1N enable pd gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMINV1P enable pd vcc vcc sg13_hv_pmos w=2u l=0.4u
-XMINV2N powerdown enable gnd gnd sg13_hv_nmos w=2u l=0.45u
-XMINV2P powerdown enable vcc vcc sg13_hv_pmos w=4u l=0.4u ; header gate edges of 10 ns to 22 ns
+XMINV1N enable pd gnd gnd sg13_hv_nmos w=4u l=0.45u
+XMINV1P enable pd vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
+* The header must come on after the tails on release, or the outputs reach vrc with the pair
+* still off and the first tail current pulls the emitters down under them. The pull-down
+* is therefore weak (about 100 ns), the pull-up strong so the header goes off with the tails.
+XMINV2N powerdown enable gnd gnd sg13_hv_nmos w=1u l=5u
+XMINV2P powerdown enable vcc vcc sg13_hv_pmos w=16u l=0.4u ng=4
 
 * load header
 XMHEAD vrc powerdown vcc vcc sg13_hv_pmos w=1600u l=0.4u ng=320 ; 45 mV at 2 x 4.4 mA, ss_hot
@@ -13,12 +16,33 @@ XMHEAD vrc powerdown vcc vcc sg13_hv_pmos w=1600u l=0.4u ng=320 ; 45 mV at 2 x 4
 * steering sources
 * The error amplifier loses most of its gain below about 0.7 V on ctl, so the devices are
 * sized to reach the ss need there, not at ground. Their wells sit on the sources to
-* take the body effect off that gate drive.
+* take the body effect off that gate drive. Each side is 11 instances, because the kit draws
+* its 3 nm length mismatch once per instance, and two fingers each, so the drain is shared.
 XRDEGP vcc sourcep gnd rppd w=20u l=2.809u ; 40 ohm, bounds the current with the gate at ground
 XRDEGN vcc sourcen gnd rppd w=20u l=2.809u
-XMSTEERP outp gate sourcep sourcep sg13_hv_pmos w=150u l=0.4u ng=30 ; 3.7 mA at ss with the gate at 0.72 V
-XMSTEERN outn gate sourcen sourcen sg13_hv_pmos w=150u l=0.4u ng=30
-XMPULL gate enable vcc vcc sg13_hv_pmos w=2u l=0.4u ; steering off in power-down
+XMSTEERP1 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP2 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP3 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP4 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP5 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP6 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP7 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP8 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP9 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP10 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERP11 outp gate sourcep sourcep sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN1 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN2 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN3 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN4 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN5 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN6 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN7 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN8 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN9 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN10 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMSTEERN11 outn gate sourcen sourcen sg13_hv_pmos w=15u l=0.4u ng=2
+XMPULL gate enable vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2 ; steering off in power-down, before the tails
 
 * sensing
 XRSENSEIP inp cmin gnd rppd w=1u l=38.42u ; 10 kohm
@@ -62,4 +86,9 @@ XMAMPOUT mirror cmout tail gnd sg13_hv_nmos w=10u l=1u ng=2
 XMAMPIN ctl cmin tail gnd sg13_hv_nmos w=10u l=1u ng=2
 XMLOADD mirror mirror vcc vcc sg13_hv_pmos w=10u l=1u ; diode drain near ctl at tt, so little systematic offset
 XMLOADO ctl mirror vcc vcc sg13_hv_pmos w=10u l=1u
+
+* compensation
+* The larger Rc raised the loop gain at ff_cold, where the phase margin fell to 62 degrees.
+* This capacitor on the amplifier output lowers the unity-gain frequency.
+XCCOMP ctl vcc cap_cmim w=18u l=18u ; 0.5 pF
 .ends gs_cmfb

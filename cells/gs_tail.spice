@@ -47,4 +47,11 @@ XRbiast biast gnd gnd rsil w=0.5u l=27.6u  ; 396 ohm, temperature slope of VT ln
 XMpdref iref pd gnd gnd sg13_hv_nmos w=2u l=0.45u  ; takes iref, turns off the helper and the cascode
 XMpdbase base pd gnd gnd sg13_hv_nmos w=2u l=0.45u  ; clamps the base line
 
+* emitter bleed in power-down
+* With the tails off the emitters float up to about 1.49 V, which puts the tails at the
+* 1.5 V bound and lets the base line couple them higher on release. A long NMOS sinks
+* about 20 uA from each emitter in power-down, so the pair holds them a Vbe below the input.
+XMbleed1 e1 pd gnd gnd sg13_hv_nmos w=1u l=10u
+XMbleed2 e2 pd gnd gnd sg13_hv_nmos w=1u l=10u
+
 .ends gs_tail

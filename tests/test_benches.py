@@ -20,7 +20,7 @@ def test_every_npn_is_found(devices):
     assert per_cell == {"nx=1"}
     pair = [device for device in devices if "gs_pair_side" in device[3]]
     tails = [device for device in devices if vce_probes.TAIL_CELL in device[3]]
-    assert len(pair) == 2 * 32
+    assert len(pair) == 2 * 40
     assert len(tails) == 2 * len([line for line in (vce_probes.ROOT / "cells/gs_tail_array.spice").read_text().splitlines()
                                   if line.startswith("XU")])
     assert len({device[0] for device in devices}) == len(devices)
@@ -29,7 +29,7 @@ def test_every_npn_is_found(devices):
 def test_nodes_are_resolved_through_the_hierarchy(devices):
     found = {path: (collector, emitter) for path, collector, emitter, _ in devices}
     assert found["xdut.xcore.xpair.xq1.xq1"] == ("outp", "xdut.e1")
-    assert found["xdut.xcore.xpair.xq2.xq32"] == ("outn", "xdut.e2")
+    assert found["xdut.xcore.xpair.xq2.xq40"] == ("outn", "xdut.e2")
     assert found["xdut.xtail.xside2.xu3.xq"] == ("xdut.e2", "xdut.xtail.xside2.xu3.e")
 
 

@@ -118,9 +118,10 @@ def test_transconductance_from_operating_point(pair):
 
 
 def test_pair_parasitics(pair):
-    # 32 Nx=1 units: RE of 28.5 ohm each, and about 1.9 fF of collector-base charge each
-    assert pair.re == pytest.approx(7.13 * 4 / design.pair_units(), rel=0.01)
-    assert 40e-15 < pair.ccb < 80e-15
+    # Nx=1 units: RE of 28.5 ohm each, and about 1.9 fF of collector-base charge each
+    units = design.pair_units()
+    assert pair.re == pytest.approx(7.13 * 4 / units, rel=0.01)
+    assert 1.5e-15 * units < pair.ccb < 2.5e-15 * units
 
 
 def test_calculator_runs():

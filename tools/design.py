@@ -32,13 +32,15 @@ TAIL_CURRENT = 8e-3
 BASE_VOLTS = 1.41
 COLLECTOR_VOLTS = 1.45
 
-# Collector load, set by the common-mode budget
-RC = 180.0
+# Collector load, set by the steering range of the common-mode loop
+RC = 220.0
 PORT = 50.0
 
-# Differential-mode shunts of gs_cmfb per side: the sense resistors to their virtual
-# grounds, and at the collector also the steering source's output resistance
-INPUT_SHUNT = 10e3
+# Differential-mode shunts per side: at the input the termination XRT1, XRT2 and the
+# sense resistors of gs_cmfb, at the collector the output sense resistors and the
+# steering sources' output resistance
+TERMINATION = 300.0
+INPUT_SHUNT = 1 / (1 / TERMINATION + 1 / 10e3)
 OUTPUT_SHUNT = 1 / (1 / 5e3 + 1 / 5.4e3)
 
 # The high range aims 0.25 dB above its nominal 12.5 dB, which centres the
@@ -54,6 +56,10 @@ RESISTORS = {
 }
 GRID = 5e-9
 MIM_AREA = 1.5e-3
+
+# Neutralization capacitor over the pair's collector-base capacitance, rebalanced on the
+# extracted core, where more of it lowered the output capacitance until k neared 1
+NEUTRALIZATION = 1.09
 
 
 # Shunt-series feedback amplifier analysis, section 3.2.2, equations 3.12 and 3.15
@@ -355,7 +361,8 @@ def geometry(sizing, rc=RC):
         ("XRC1 to XRC4, two in series per side", "rppd", 12e-6, rc / 2),
         ("XRE", "rppd", 20e-6, sizing.re_fixed),
         ("XRF1, XRF2", "rppd", 2e-6, sizing.rf_fixed),
-        ("XRS1, XRS2", "rppd", 2e-6, sizing.rf_segment),
+        ("XRS1, XRS1B, XRS2, XRS2B, two in series per side", "rppd", 2e-6, sizing.rf_segment / 2),
+        ("XRT1, XRT2", "rppd", 2e-6, TERMINATION),
     ]
 
 
@@ -375,8 +382,9 @@ def report(sizing, rc=RC):
     lines += ["", "| Device | Kind | w (um) | R (ohm) | l (um) |", "|---|---|---|---|---|"]
     for name, kind, width, ohms in geometry(sizing, rc):
         lines.append(f"| {name} | {kind} | {width * 1e6:g} | {ohms:.2f} | {length_for(kind, ohms, width) * 1e6:.3f} |")
-    side = math.sqrt(device.ccb / MIM_AREA)
-    lines.append(f"| XCN1, XCN2 | cap_cmim | {side * 1e6:.2f} | {device.ccb * 1e15:.1f} fF | {side * 1e6:.2f} |")
+    neutralization = NEUTRALIZATION * device.ccb
+    side = math.sqrt(neutralization / MIM_AREA)
+    lines.append(f"| XCN1, XCN2 | cap_cmim | {side * 1e6:.2f} | {neutralization * 1e15:.1f} fF | {side * 1e6:.2f} |")
     lines.append(f"| Re switch branches in parallel | sg13_hv_nmos and rppd | | {sizing.re_branch:.2f} | |")
     return "\n".join(lines)
 
@@ -395,7 +403,7 @@ def corner_sweep(sizing, rc=RC):
 
         re_fixed = value("XRE")
         rf_fixed = value("XRF1, XRF2")
-        rf_branch = value("XRS1, XRS2") + rf_switch_on
+        rf_branch = 2 * value("XRS1, XRS1B, XRS2, XRS2B, two in series per side") + rf_switch_on
         rc_corner = 2 * value("XRC1 to XRC4, two in series per side")
         high = HalfCircuit(device, 0.5 / (1 / re_fixed + 1 / re_branch_on), rf_fixed, rc_corner)
         low = HalfCircuit(device, 0.5 * re_fixed, 1 / (1 / rf_fixed + 1 / rf_branch), rc_corner)

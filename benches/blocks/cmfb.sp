@@ -4,13 +4,14 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=2.5
+.param vicm=1.4
 .include ../../cells/gs_cmfb.spice
 
 * stand-in pair with source and load
 * The 8 mA sinks follow the voltage on sinkset, so one source sweeps both sides.
 .subckt standin inp inn outp outn vrc sinkset
-vsourcep sourcep 0 1.4
-vsourcen sourcen 0 1.4
+vsourcep sourcep 0 {vicm}
+vsourcen sourcen 0 {vicm}
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 xrfp outp inp 0 rppd w=2u l=2.045u
@@ -41,18 +42,22 @@ ibiasmax ibiasmax 0 50u
 xcmfbmax inpmax innmax outpmax outnmax vrcmax ctlmax 0 ibiasmax pd vccmax 0 gs_cmfb
 
 .control
-save all @n.xcmfb.xmsteerp.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp.nsg13_hv_pmos[ids]
+* each side is 11 steering instances
+save all
+save @n.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]
+save @n.xcmfb.xmsteern1.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern2.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern3.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern4.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern5.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern6.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern7.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern8.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern9.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern10.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern11.nsg13_hv_pmos[ids]
+save @n.xcmfbmax.xmsteerp1.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp2.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp3.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp4.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp5.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp6.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp7.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp8.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp9.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp10.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp11.nsg13_hv_pmos[ids]
 op
 let vocm = (v(outp) + v(outn)) / 2
 let vicm = (v(inp) + v(inn)) / 2
-let isteer1 = @n.xcmfb.xmsteerp.nsg13_hv_pmos[ids] * 1e3
-let isteer2 = @n.xcmfb.xmsteern.nsg13_hv_pmos[ids] * 1e3
+let isteer1 = (@n.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]) * 1e3
+let isteer2 = (@n.xcmfb.xmsteern1.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern2.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern3.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern4.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern5.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern6.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern7.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern8.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern9.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern10.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern11.nsg13_hv_pmos[ids]) * 1e3
 let vheader = (v(vcc) - v(vrc)) * 1e3
 let iheader = i(vheader) * 1e3
 let idd = -i(vsupply) * 1e3 - isteer1 - isteer2 - iheader
 let vgate = v(ctl)
 let vibias = v(ibias)
-let isteermax = @n.xcmfbmax.xmsteerp.nsg13_hv_pmos[ids] * 1e3
+let isteermax = (@n.xcmfbmax.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp11.nsg13_hv_pmos[ids]) * 1e3
 let voutmax = (v(outpmax) + v(outnmax)) / 2
 echo vocm_v = $&vocm
 echo vicm_v = $&vicm
@@ -72,7 +77,7 @@ alter ibias dc = 0
 alter ibiasmax dc = 0
 alter vsinkset dc = 0
 op
-let isteerpd = @n.xcmfb.xmsteerp.nsg13_hv_pmos[ids] * 1e6
+let isteerpd = (@n.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]) * 1e6
 let iheaderpd = i(vheader) * 1e6
 let iddpd = -i(vsupply) * 1e6
 let vgatepd = v(ctl)
@@ -92,8 +97,8 @@ alter vsinkset dc = 8m
 * gate-at-ground value at that point, beyond which the loop has run out of current.
 dc vsinkset 7m 9m 0.5m vsupply 2.375 2.625 0.125
 let vocmsweep = (v(outp) + v(outn)) / 2
-let isteersweep = @n.xcmfb.xmsteerp.nsg13_hv_pmos[ids] * 1e3
-let isteerlimit = @n.xcmfbmax.xmsteerp.nsg13_hv_pmos[ids] * 1e3
+let isteersweep = (@n.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]) * 1e3
+let isteerlimit = (@n.xcmfbmax.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp11.nsg13_hv_pmos[ids]) * 1e3
 let inrange = isteersweep lt 0.95 * isteerlimit
 print v(vcc) v(sinkset) vocmsweep isteersweep isteerlimit v(ctl) inrange
 let points = length(inrange)

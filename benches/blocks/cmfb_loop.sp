@@ -4,12 +4,13 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=2.5
+.param vicm=1.4
 .include ../../cells/gs_cmfb.spice
 
 * stand-in pair with source and load
 .subckt standin inp inn outp outn vrc
-vsourcep sourcep 0 1.4
-vsourcen sourcen 0 1.4
+vsourcep sourcep 0 {vicm}
+vsourcen sourcen 0 {vicm}
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 xrfp outp inp 0 rppd w=2u l=2.045u

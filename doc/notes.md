@@ -12,6 +12,12 @@ Failures met while bringing the gain block up, each with its cause and the fix. 
 
 **The Re switch alone set the high-range spread.** An rsil segment in the switch branch would have been below the end resistance of any practical width, so the branch was the NMOS alone (w = 174 um, 14 ohm at tt). Its on-resistance runs from about 9 ohm to 22 ohm over the corners, and at the resistor-transistor crossings the review's model put the high-range S21 at 10.7 dB and 14.1 dB. The branch is now two NMOS and rppd pairs in parallel, each half resistor, which halves the switch's share of the spread. The calculator also aims the high range 0.25 dB above 12.5 dB, because the spread sits lower than the nominal. Signoff run then gave 11.79 dB to 13.11 dB over the corners, and a scratch configuration with the two crossings as extra corners gave 11.16 dB (ss, passives bcs, 85 C) and 13.84 dB (ff, passives wcs, -20 C), inside the limits by 0.16 dB. The crossing runs as a whole are still to be made.
 
+**32 units per side could not hold the offset margin.** With mismatch left on in the pair alone, 60 samples at 85 C in the low range gave 1.06 mV of the 1.2 mV that the offset row aims at (scratch copy, `signoff sim signoff/gainstage.toml offset --corner tt --at high_range=0 --at temp=85 --samples 60`). The kit draws its 10 % area spread once per npn13G2 instance, so only more instances lower it. Going to 48 units put S11 at -10.5 dB at ss_hot and the bandwidth at 9.8 GHz in the same scratch copy, so the pair now has 40 units per side (0.90 mV alone, see the offset budget), and the port match was won back in the three steps below.
+
+**The Rf switch's channel sat on the input pin.** XMF1 and XMF2 (100 um, drain on the input) gave about 60 fF of each input's 260 fF in the low range at ss_hot, where S11 was -10.46 dB. With the switch at the output end of its branch S11 improved by 1.2 dB but S22 in the low range fell to -11.3 dB, because the channel then loaded the output. Each switch now sits between the two halves of its Rf branch, 60 um wide, so its channel and its well sit behind about 148 ohm on each side.
+
+**The input resistance spread over the corners with the resistors.** At ss_hot the input resistance per side was 73 ohm to 80 ohm against 50 ohm at ff_cold, because Rin follows the rppd sheet and 1/gm while the 50 ohm load does not, and with Rc at 180 ohm the two ports could not both be centred on 50 ohm. A termination of 300 ohm per side between the inputs (XRT1, XRT2) and Rc raised to 220 ohm give the calculator one more degree of freedom, and it now centres both ports at tt (S11 and S22 below -30 dB at DC). The cost is the source-referred offset, which grows by the termination's share (1 + 50/Rf + 50/300, 1.43 in the low range), and about 0.4 dB of noise figure.
+
 ## Tails
 
 **20 tail units missed the offset budget.** With 20 units at 0.4 mA and 100 mV of degeneration, the difference of the two tails over their mean spread by 1.06 % sigma (30 samples at tt, in the tail's own testbench), about twice what the plan budgeted. The kit's 10 % area draw scales each unit's internal emitter resistance (11 mV at 0.4 mA) as well as its saturation current. With those tails the whole block's offset was 1.5 mV to 1.6 mV sigma in the low range at 27 C (30 samples, with the other blocks as they stood then), against 1.5 mV. The tails are now 80 units per side at 0.1 mA with 1 kohm each, which gives 0.26 %, and signoff run gives 1.21 mV in the low range at 85 C, the worst case. The cost is about 262 fF on each emitter node instead of 69 fF, which the k and bandwidth runs include.
@@ -32,6 +38,16 @@ Failures met while bringing the gain block up, each with its cause and the fix. 
 
 **The output sat 55 mV above the input.** The error amplifier's mirror load at 4 um needed about 1.5 V, so its drain sat far from ctl and the amplifier had a systematic offset. At 10 um the output common mode is 50 mV above the input's as intended.
 
+**The phase margin fell to 62 degrees at ff_cold.** Rc at 220 ohm raised the loop gain by about 4 dB at the fast corners (signoff sim cmloop at every corner). A 0.5 pF MIM from ctl to vcc (XCCOMP) lowers the unity-gain frequency from 86 MHz to 46 MHz there, and the margin is now at least 79 degrees at every corner.
+
+## Power-down and range pins
+
+**Release in the high range took the tails to 1.60 V.** The modes bench now also starts up in the low range, changes the range while powered down and releases in the high range. On that release at tt the header came on within 5 ns while the tail base line took 25 ns, so the outputs rose to 2.09 V with the pair still off, and the first tail current pulled the emitters down under them. The header's pull-down is now a weak long NMOS (w = 1 um, l = 5 um, about 100 ns) and its pull-up and the steering pull-up are stronger, so the header goes off with the tails and comes on after them.
+
+**The emitters floated to 1.49 V in power-down.** With the tails off nothing held e1 and e2, so the tails sat at 1.49 V, 10 mV from the 1.5 V bound. A long NMOS on each emitter (XMbleed1, XMbleed2) sinks about 20 uA in power-down, and the pair holds the emitters a Vbe below the input.
+
+**A range change in power-down lifted the tails to 1.52 V.** Turning the Re switch on draws about 1 pC of channel charge from the emitters, and in power-down only the bleed holds them, so a fast edge on sel pushed e1 to 1.515 V at ff_hot. The sel buffer's pull-up is now a weak PMOS (w = 1 um, l = 5 um), so sel rises over about 200 ns. The modes bench then gave at most 1.26 V enabled and in power-down at the five corners.
+
 ## Offset budget
 
 **The offset sat close to its limit.** After the switch branches were split, the signoff run gave 1.43 mV sigma in the low range at 85 C, against 1.5 mV. A change of netlist also reshuffles the kit's random draws among the devices, and the sigma of 30 samples is only known to about 13 %, so the margin was too thin. We ran the offset bench once per group of devices, with the kit's mismatch switched off (mm_ok=0) in every other group, in scratch copies of the project (`signoff sim signoff/gainstage.toml offset --at high_range=0 --at temp=85`, 30 samples each):
@@ -46,5 +62,9 @@ Failures met while bringing the gain block up, each with its cause and the fix. 
 | rest of the common-mode loop | below 0.01 mV |
 
 Rc and the steering sources were well above the plan's budget of 0.2 mV and 0.4 mV. Rc is now four times the area (two segments of w = 12 um and l = 3.885 um in series), and signoff run gives 1.32 mV for the whole block in the same place. The steering sources are left as they are for now, because a larger area costs drain capacitance on the outputs, which S22 and the bandwidth pay for. Closing this margin belongs with the mismatch work.
+
+**One steering device drew one length error.** The kit draws its 3 nm length mismatch once per instance, whatever ng is, so one 150 um device of l = 0.4 um carried a 0.75 % current error on its own. The steering source of each side is now 11 instances of 15 um, and the steering group alone gives 0.29 mV (see the budget table).
+
+**A mismatch draw found no operating point.** At seed 41, sample 410017, the offset bench's sweep started at -20 mV and no homotopy of ngspice converged, and at seed 7, sample 70017, the high range at 85 C failed the same way from zero input. Each sweep now starts at zero and folds there and back (0 to 20 mV, then to -20 mV), from a .nodeset near the typical operating point. Both samples then converge in a few seconds, and the seed 41 and seed 7 runs of 60 samples complete.
 
 **One long Rc segment slowed the transients.** With each Rc as a single rppd of w = 12 um and l = 8.04 um, the tran bench with the planted Rf-switch fault applied took 14.5 minutes at tt instead of 25 s, which made the faults check of signoff run take 887 s. The log showed no error, and we have not found the cause inside the kit's r3_cmc model. Two segments of half the length in series, with the same area, brought the faulted run back to 24 s and the faults check to 20 s.
