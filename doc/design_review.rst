@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by reading and hand calculation. Their findings D1 to D10 are below, each with the fix that went into the plan and the test or run that covers it now. Three changes made while the first circuit was brought up (the neutralization capacitors, 80 tail units per side, Re in rppd without a segment in its switch branch) went through the same kind of review afterwards. Its findings are R1 to R3.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by reading and hand calculation. Their findings D1 to D10 are below, each with the fix that went into the plan and the test or run that covers it now. Three changes made while the first circuit was brought up (the neutralization capacitors, 80 tail units per side, Re in rppd without a segment in its switch branch) went through the same kind of review afterwards. Its findings are R1 to R3. A third review tried the first circuit as a new user would, outside CI, before the core was drawn. Its findings are F1 to F9, and F10 is our own from the drawn core.
 
-The state column names the run that shows it. "signoff run" is ``signoff run signoff/gainstage.toml`` on the schematic at the five sign-off corners, the run that ``make check`` makes.
+The state column names the run that shows it. "signoff run" is ``signoff run signoff/gainstage.toml`` at the five sign-off corners, the run that ``make check`` makes, in which the core is simulated from its capacitance-only extraction. The other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -18,80 +18,140 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
    * - D1
      - One Nx=8 device per side gives about 9 mV sigma of pair offset, because the kit gives every npn13G2 instance a 10 % area spread whatever its Nx. Tails with 50 mV of degeneration add 5.4 mV through the low range's Re.
      - breaks a binding row
-     - Pair and tails built from repeated unit instances, never m=. The pair has 32 Nx=1 units per side. The tails have 80 units per side at 0.1 mA with 100 mV of degeneration, because 20 units mismatched by 1.06 % sigma (difference over mean) in the tail's own testbench.
-     - offset row, both ranges, 27 C and 85 C, 30 samples
-     - Met on the schematic: 1.32 mV worst (low range, 85 C) in signoff run, with little margin. The per-group runs (mismatch off in the other groups) are recorded in the design notes: pair 1.09 mV, steering 0.56 mV, Rc 0.47 mV before it was enlarged, tails 0.37 mV.
+     - Pair and tails built from repeated unit instances, never m=. The pair has 40 Nx=1 units per side, the tails 80 units per side at 0.1 mA with 100 mV of degeneration, and each steering source 11 instances.
+     - offset row, both ranges, 27 C and 85 C, 60 samples
+     - Met: 0.99 mV worst (low range, 85 C) in signoff run. The per-group budget is in the design notes: pair 0.90 mV, tails 0.43 mV, steering 0.29 mV, Rc 0.14 mV.
    * - D2
      - A bipolar beta helper, the reference HBT and an npn feeding a PMOS diode see 1.55 V to 1.8 V, and the whole supply in power-down.
      - breaks a limit that holds throughout
      - NMOS source-follower helper, the reference fed through an NMOS diode, an NMOS that sinks iref in power-down, no npn13G2 with its collector near vcc, and a PMOS clamp of the iref pin for a supply at 0 V.
      - modes bench vce_on_v and vce_pd_v over every npn13G2 (the list is written from the netlists by tools/vce_probes.py, and a test fails if the bench is stale)
-     - Met on the schematic: 1.30 V worst (ss_cold, on the pd edge) in signoff run. The .op listing of each device is not made. The modes bench covers all 226 devices instead.
+     - Met: 1.32 V enabled and 1.32 V in power-down at worst in signoff run, over both start-ups, the range changes and the release in the high range.
    * - D3
      - A steering range of 2 mA to 4 mA with Rc = 250 ohm leaves the output CM at 1.18 V to 1.34 V at the ss corners.
      - breaks a binding row
-     - Rc of 180 ohm, steering devices that reach the ss need with margin, header drop at most 50 mV and counted in the range.
+     - Rc and steering devices sized together, the steering devices reaching the ss need with margin, header drop at most 50 mV and counted in the range.
      - modes bench at every corner, with the steering current per side printed
-     - Met on the schematic: output CM 1.451 V to 1.465 V, steering 1.2 mA to 3.8 mA per side, in signoff run. The header drop is 45 mV at ss_hot in the cmfb block testbench.
+     - Met: output CM 1.443 V to 1.460 V in signoff run, with Rc at 220 ohm and 165 um of steering PMOS per side.
    * - D4
      - 1/gm taken as VT/Ic ignores the kit's emission coefficient, base charge and self-heating, and the first cut misses the gain.
      - takes a binding row to its limit
-     - The design calculator reads gm, rpi, RE and rb from an ngspice operating point of the pair as built. At 0.25 mA per unit 1/gm is 3.63 ohm against VT/Ic = 3.24 ohm.
-     - tests/test_design.py (the calculator's transconductance within 2 % of an AC run of one unit, and VT/Ic outside it), sp s21_high at every corner
-     - Met: the test passes, and s21_high is 11.79 dB to 13.11 dB over the corners in signoff run.
+     - The design calculator reads gm, rpi, RE and rb from an ngspice operating point of the pair as built.
+     - tests/test_design.py, sp s21_high at every corner
+     - Met: the test passes, and s21_high is 11.75 dB to 13.16 dB over the corners in signoff run.
    * - D5
      - rsil's +3100 ppm/K was left out, and S11 reaches -10.0 dB at ss_hot.
      - takes a binding row to its limit
-     - Rf, Rc and now Re too in rppd. The calculator sweeps the corners with the kit's sheet resistances and temperature coefficients.
+     - Rf, Rc and Re in rppd. The calculator sweeps the corners with the kit's sheet resistances and temperature coefficients.
      - sp s11 and s22 at every corner, both ranges
-     - Met on the schematic: S11 -10.5 dB worst (ss_hot, low range) in signoff run, still close to its limit. The crossing runs are not made (see R1).
+     - Met, with less than the aimed margin: S11 -11.50 dB and S22 -10.33 dB worst in signoff run (see F3).
    * - D6
      - The unit counts that fix the offset add collector and substrate capacitance, and the bandwidth and S22 suffer.
      - risk to binding rows
-     - Unit counts, Rc and steering size chosen together, with the smallest steering device that the error amplifier can drive.
+     - Unit counts, Rc, termination and steering size chosen together.
      - sp bench and offset row on the same netlist at every corner
-     - Met on the schematic: bandwidth 11.6 GHz and S22 -12.6 dB worst in signoff run. The single recorded sweep of offset, S11, S22 and bandwidth is not made.
+     - Met, with the trade-off recorded in the design notes: bandwidth 8.90 GHz and S22 -10.33 dB worst in signoff run against 40 pair units.
    * - D7
      - Estimated wire loads inside the drawn core are ideal elements to LVS, so the drawn core can never match.
      - a check fails
-     - The core's cells hold kit devices only once drawn. The estimates (kit cparasitic) are deleted when the extraction replaces them.
-     - the core configuration's lvs check, and a test that a drawn core cell holds no capacitor or ideal element
-     - Open: the core is not drawn yet, so neither exists.
+     - The core's cells hold kit devices only. The estimates for the wiring between the blocks are in cells/gainstage.spice.
+     - lvs of signoff/core.toml, and tests/test_cells.py (no primitive or wire load in a core cell)
+     - Met: LVS matches in ``signoff run signoff/core.toml`` and the test passes.
    * - D8
      - Extraction here is capacitance only, so emitter-path wiring resistance is lost and the extracted rows read optimistic.
      - a bench measures the wrong circuit
      - Emitter and Re wiring drawn wide and short, with the layout script printing its estimate.
-     - one RC extraction of the core outside CI, sp at tt on both extractions
-     - Open: the core is not drawn yet.
+     - one RC extraction of the core outside CI, sp at tt on both extractions (make rc-compare)
+     - Measured: on an RC extraction at tt S11 is about 2 dB worse than on the capacitance-only one and S21 0.4 dB to 0.7 dB higher, and at ss_hot S22 reaches -9.85 dB and k 0.954 (design notes). Open, listed in signoff/pending. The layout script estimates 0.19 ohm to 0.26 ohm from the unit emitters to Re, above the 0.1 ohm aimed at.
    * - D9
      - The specification's shunt-series equations belong to a transformer-fed stage and give about 5.5 dB for the resistor-loaded pair.
      - breaks a binding row
      - The calculator keeps those equations with their test and adds the exact half circuit that the netlist takes its values from.
      - tests/test_design.py, sp s21_high and s21_low at tt
-     - Met: 12.63 dB and 6.47 dB at tt (make typical).
+     - Met: 12.64 dB and 6.43 dB at tt (make typical).
    * - D10
      - About 0.8 pF on each emitter puts the Rollett k below 1 near 30 GHz.
      - risk to a binding row
-     - The smallest Re switch that meets the gain. In the first circuit the Miller charge of the pair, not the emitters, took k down to 0.63, and cross-coupled neutralization capacitors fixed it.
+     - The smallest Re switch that meets the gain, and cross-coupled neutralization capacitors.
      - sp k_min and delta_max, both ranges, every corner
-     - Met on the schematic: k_min 1.15 (ff_cold, high range) and abs(Delta) 0.73 worst in signoff run.
+     - Met: k_min 1.10 and abs(Delta) 0.90 worst in signoff run. See R2 for the crossing where it is not.
    * - R1
-     - With the NMOS alone as the Re switch branch, its on-resistance (9.4 ohm to 21.8 ohm over the corners) carried 60 % of the high-range Re conductance. In the review's reduced model the high-range S21 came out at 10.7 dB at one resistor-transistor crossing (ss, passives bcs, 85 C) and 14.1 dB at the other (ff, passives wcs, -20 C).
+     - With the NMOS alone as the Re switch branch, its on-resistance carried 60 % of the high-range Re conductance, and the high-range S21 came out at 10.7 dB and 14.1 dB at the two resistor-transistor crossings.
      - breaks a binding row at a required crossing
-     - Two switch branches in parallel, each an NMOS and a 12.7 ohm rppd segment in opposite order, and the high range aimed 0.25 dB above 12.5 dB at tt.
-     - sp at the five corners, and by hand at the two crossings
-     - Met at the corners in signoff run (11.79 dB to 13.11 dB). The two crossings give 11.16 dB and 13.84 dB in a scratch configuration. The crossing runs as a whole are listed in signoff/pending.
+     - Two switch branches in parallel, each an NMOS and an rppd segment in opposite order, and the high range aimed 0.25 dB above 12.5 dB at tt.
+     - sp at the five corners and at the crossings (make crossings, doc/crossings.md)
+     - Met: 11.75 dB to 13.16 dB at the corners in signoff run, and 11.09 dB to 13.90 dB at the crossings.
    * - R2
-     - The differential k stays above 1 only while the neutralization capacitors lie within about 15 fF of the pair's collector-base capacitance (60 fF), and the drawn array's own couplings add to one side of that balance.
+     - The differential k stays above 1 only while the neutralization capacitors track the pair's collector-base capacitance, and the drawn array's own couplings add to one side of that balance.
      - risk to a binding row on the extracted core
-     - Draw each neutralization capacitor as unit MIM segments, have the layout script print the extracted outp-inp and outp-inn couplings, and rebalance after the first extraction.
-     - rollett_k on the extracted core
-     - Open: comes with the drawn core.
+     - The extracted outp-inn and outp-inp couplings printed by make couplings, and the capacitors rebalanced on the extraction (7.35 um, 1.09 times Ccb).
+     - rollett_k on the extracted core, and at the crossings
+     - Met at the five corners (k_min 1.10). Open at the crossing fast_slowpass, where the MIM and HBT corners part and k is 0.888 (high range) and 0.994 (low range). Listed in signoff/pending.
    * - R3
      - The 80 tail units put about 262 fF on each emitter, and in the review's reduced model the common-mode Rollett k falls below 1 from 5 GHz to 80 GHz, so the common mode is only conditionally stable.
      - risk, no row measures it
-     - None yet. Transient kicks with 1 ohm to 50 ohm and 0.2 nH to 3 nH per input side did not oscillate at tt and ss_cold in the review's model.
-     - none in CI
-     - Open: to be looked at with the drawn core and its real tail wiring.
+     - None needed: the common mode is damped in the specified terminations.
+     - make cmkick: a 20 ps common-mode current kick into both outputs, 50 ohm per side at the source, 100 ohm and 50 fF at the load, 1 nH in each output lead, every corner, both ranges
+     - Met: ring-down ratio 0.008 to 0.015 (design notes).
+   * - F1
+     - Offset margin: 1.45 mV with seed 7 and 60 samples, 3 % inside the limit.
+     - takes a binding row to its limit
+     - 40 pair units, steering sources split into 11 instances, Rc of four times its first area.
+     - offset row in signoff run, and seed 7 outside CI
+     - Met at the pins: 0.99 mV in signoff run and 1.06 mV at seed 7, below 1.2 mV, with 1.19 mV at seed 41 on the edge of that aim.
+   * - F2
+     - The row measures the pins. Referred to the source's voltage the same figure is 17 % to 28 % larger.
+     - a figure users read differently
+     - The offset bench prints offset_source_mv beside offset_mv, and the datasheet states both.
+     - offset bench, both seeds
+     - Open: 1.40 mV at the seeds of signoff run, 1.51 mV at seed 7, against 1.5 mV. The termination raises the ratio to 1.43 in the low range. Three attempts are recorded, and it is listed in signoff/pending.
+   * - F3
+     - S11 margin against extraction: 0.46 dB at ss_hot, about 24 fF per side, with XMF1's drain on the input pin.
+     - takes a binding row to its limit
+     - Rf switch in the middle of its branch, input termination and Rc of 220 ohm, the layout reworked for less wiring capacitance, the neutralization rebalanced.
+     - s11 and s22 rows on the extraction
+     - Met, not closed: S11 -11.50 dB and S22 -10.33 dB worst in signoff run, against the aim of -11.5 dB. Three attempts are recorded, and both margins are listed in signoff/pending.
+   * - F4
+     - Common-mode conditional stability (R3) is not measured.
+     - risk, no row measures it
+     - The common-mode kick bench.
+     - make cmkick
+     - Met: see R3.
+   * - F5
+     - The estimated wire loads, the emitter run to the tails among them, sit inside the cell that is to be drawn.
+     - a check fails
+     - Moved to cells/gainstage.spice, which joins the blocks.
+     - LVS of the core, tests/test_cells.py
+     - Met: see D7.
+   * - F6
+     - The output common mode follows the input's one for one, 49 mV above it, so an input at 1.45 V puts the output above 1.50 V, and at 1.35 V the tails fall below 0.4 V.
+     - limits the input common-mode range
+     - The datasheet states the input common-mode range over which every row holds.
+     - make crossings at ss_cold and ff_hot with the input common mode at 1.35 V and 1.45 V
+     - Measured: with the input at 1.45 V the output common mode is 1.510 V at ff_hot, and at 1.35 V the tails sit at 0.385 V at ss_cold. Both crossing misses are listed in signoff/pending. The input common-mode range is stated in the datasheet.
+   * - F7
+     - The startup row averaged the same window as output_cm, and start-up in the low range, a range change in power-down and release in the high range were never run.
+     - a row measures nothing of its own
+     - The modes bench starts up twice (high range, then low range after the supply is ramped down), measures each start-up 300 ns after its ramp, changes the range in power-down and releases in the high range. It found three failures, mended in the circuit (design notes, power-down and range pins).
+     - modes bench at every corner
+     - Met: start-up 1.443 V to 1.460 V in signoff run.
+   * - F8
+     - On the power-down edge at ss, -20 C and 2.625 V, the greatest Vce reached 1.358 V because the tails switched off before the steering sources.
+     - takes a limit to its edge
+     - The header and steering sources now turn off with the tails, and the header turns on after them.
+     - modes bench at the crossing ss_cold_hv, vce rows
+     - Met: 1.373 V at ss_cold_hv (doc/crossings.md).
+   * - F9
+     - At seed 41, sample 410017, the offset bench found no operating point, so the row read 'not measured'.
+     - a check can't run
+     - The sweep starts at zero input and folds there and back, from a .nodeset near the typical operating point.
+     - offset bench at seed 41 and at the seeds of signoff run, 60 samples
+     - Met: both complete (all 240 samples at seed 41 and at the seeds of signoff run, 1.19 mV worst at seed 41).
+   * - F10
+     - The collector lines of the drawn array carry up to 2 mA per um of Metal1, against the 1 mA/um of the kit's tech LEF.
+     - a reliability limit that no check measures
+     - None yet: wider lines add about 8 fF to each output, which S22 at ss_hot can't take.
+     - none, signoff does not check electromigration
+     - Open: listed in signoff/pending.
 
-Other cases that the second review worked through held: the neutralization at the corners (MIM and HBT corners move together), the MIM's own mismatch (about 0.1 fF) and bottom-plate capacitance (about 2 fF), the tail headroom at ss_cold (0.43 V), the reference loop's phase margin (56 degrees at ff_cold, more elsewhere) and the noise of the NMOS switch in .noise (about 4kTR, no negative noise).
+Other cases that the second review worked through held: the neutralization at the locked corners (MIM and HBT corners move together there), the MIM's own mismatch (about 0.1 fF) and bottom-plate capacitance (about 2 fF), the tail headroom at ss_cold, the reference loop's phase margin (56 degrees at ff_cold, more elsewhere) and the noise of the NMOS switch in .noise (about 4kTR, no negative noise).

@@ -41,7 +41,7 @@ def sparameters():
         axis.set_xlabel("frequency (GHz)")
         axis.grid(True, which="both", linewidth=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle("Differential S-parameters, schematic, tt (make plots)", fontsize=9)
+    figure.suptitle("Differential S-parameters, extracted core, tt (make plots)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "sparameters_tt.png", dpi=110)
 
@@ -63,7 +63,7 @@ def modes():
     for axis in axes:
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7, loc="lower right")
-    figure.suptitle("Start-up, high range, low range, power-down and enable, schematic, tt (make plots)", fontsize=9)
+    figure.suptitle("Start-up in both ranges, range changes, power-down and release, extracted core, tt (make plots)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "modes_tt.png", dpi=110)
 

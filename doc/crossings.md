@@ -32,24 +32,7 @@ signoff sim build/crossings/gainstage.toml sp noise cmloop tran --corner ss_cold
 
 The netlists, as signoff sim reports them: Schematic of gs_tail, gs_cmfb. The configuration takes gs_core from build/gds/gs_core.gds.
 
-The runs took 18.4 minutes on 2 cores. Where a bench prints a figure more than once, its cell gives the least and the greatest value. Misses are in bold, and so are runs that failed and figures that were not printed.
-
-## Failed runs
-
-These runs failed or left a figure out, and their cells in the tables below say so.
-
-- cmfb at ss_cold_hv: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/ss_cold_hv/run.log
-- cmfb at ff_hot_lv: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/ff_hot_lv/run.log
-- cmfb at slow_fastpass: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/slow_fastpass/run.log
-- cmfb at fast_slowpass: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/fast_slowpass/run.log
-- cmfb at mosss_hbtbcs_cold: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/mosss_hbtbcs_cold/run.log
-- cmfb at mosss_hbtbcs_hot: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/mosss_hbtbcs_hot/run.log
-- cmfb at mosff_hbtwcs_cold: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/mosff_hbtwcs_cold/run.log
-- cmfb at mosff_hbtwcs_hot: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/mosff_hbtwcs_hot/run.log
-- cmfb at ss_cold_cm135: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/ss_cold_cm135/run.log
-- cmfb at ss_cold_cm145: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/ss_cold_cm145/run.log
-- cmfb at ff_hot_cm135: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/ff_hot_cm135/run.log
-- cmfb at ff_hot_cm145: ngspice: Error: no such device or model name n.xcmfb.xmsteern.nsg13_hv_pmos; see build/crossings/single/spec/cmfb/ff_hot_cm145/run.log
+The runs took 16.8 minutes on 2 cores. Where a bench prints a figure more than once, its cell gives the least and the greatest value. Misses are in bold, and so are runs that failed and figures that were not printed.
 
 ## Misses
 
@@ -57,7 +40,8 @@ Each figure below is outside a row of the specification at that crossing.
 
 | Figure | Crossing | Range | Value | Limit | Row |
 |---|---|---|---|---|---|
-| sp.k_min | fast_slowpass | high | 0.946438 | at least 1 | rollett_k |
+| sp.k_min | fast_slowpass | high | 0.888342 | at least 1 | rollett_k |
+| sp.k_min | fast_slowpass | low | 0.993632 | at least 1 | rollett_k |
 | modes.vocm_startup_v | ff_hot_cm145 | both in turn | 1.50967 | 1.4 to 1.5 V | startup |
 | modes.vocm_v | ff_hot_cm145 | both in turn | 1.50966 | 1.4 to 1.5 V | output_cm |
 
@@ -65,16 +49,16 @@ These figures miss a stretch row, which gates nothing.
 
 | Figure | Crossing | Range | Value | Limit | Row |
 |---|---|---|---|---|---|
-| sp.bw_ghz | ss_cold_hv | high | 10.1479 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_lv | high | 11.0751 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | slow_fastpass | high | 9.05557 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosss_hbtbcs_hot | high | 10.7013 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosff_hbtwcs_cold | high | 10.3092 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosff_hbtwcs_hot | high | 9.11421 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ss_cold_cm135 | high | 10.0411 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ss_cold_cm145 | high | 9.9121 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_cm135 | high | 11.1981 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_cm145 | high | 11.1717 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_hv | high | 10.3808 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_lv | high | 11.2336 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | slow_fastpass | high | 9.14456 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosss_hbtbcs_hot | high | 10.8501 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosff_hbtwcs_cold | high | 10.5234 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosff_hbtwcs_hot | high | 9.23069 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_cm135 | high | 10.2498 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_cm145 | high | 10.1118 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_cm135 | high | 11.3823 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_cm145 | high | 11.3495 | at least 12 GHz | bandwidth_stretch |
 
 ## sp
 
@@ -82,30 +66,30 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|---|---|---|
 | limit | high | 11 to 14 dB | at most -10 dB | at most -10 dB | at least 8 GHz, stretch at least 12 GHz | at least 1 | at most 1 |
 | limit | low | 5 to 8 dB | at most -10 dB | at most -10 dB | no row | at least 1 | at most 1 |
-| ss_cold_hv | high | 13.4 | -14.8263 | -12.0508 | **10.1479 stretch missed** | 1.21374 | 0.873643 |
-| ss_cold_hv | low | 6.73925 | -14.5605 | -11.6877 | 18.834 | 1.12316 | 0.891968 |
-| ff_hot_lv | high | 11.6293 | -16.4228 | -12.0669 | **11.0751 stretch missed** | 1.35841 | 0.787497 |
-| ff_hot_lv | low | 5.96924 | -18.2888 | -12.9055 | 19.664 | 1.38991 | 0.793688 |
-| slow_fastpass | high | 11.0923 | -13.5066 | -10.6199 | **9.05557 stretch missed** | 1.32544 | 0.772043 |
-| slow_fastpass | low | 5.98164 | -15.2295 | -11.6635 | 15.494 | 1.26668 | 0.796493 |
-| fast_slowpass | high | 13.9 | -18.4443 | -14.5089 | 13.4843 | **0.946438 missed** | 0.947823 |
-| fast_slowpass | low | 6.72499 | -17.4423 | -13.2619 | 24.356 | 1.02694 | 0.917504 |
-| mosss_hbtbcs_cold | high | 13.1933 | -19.1642 | -13.1782 | 12.5287 | 1.16187 | 0.857472 |
-| mosss_hbtbcs_cold | low | 6.79863 | -18.1819 | -12.9765 | 22.296 | 1.17201 | 0.845502 |
-| mosss_hbtbcs_hot | high | 11.7573 | -14.4382 | -11.817 | **10.7013 stretch missed** | 1.26971 | 0.847437 |
-| mosss_hbtbcs_hot | low | 6.31004 | -15.9124 | -12.4047 | 18.786 | 1.23819 | 0.852748 |
-| mosff_hbtwcs_cold | high | 13.1818 | -16.066 | -12.0356 | **10.3092 stretch missed** | 1.27173 | 0.815295 |
-| mosff_hbtwcs_cold | low | 6.41297 | -16.5607 | -12.3152 | 19.362 | 1.21017 | 0.837605 |
-| mosff_hbtwcs_hot | high | 11.9411 | -13.2359 | -10.9866 | **9.11421 stretch missed** | 1.34072 | 0.818442 |
-| mosff_hbtwcs_hot | low | 5.97565 | -14.8506 | -11.8524 | 16.686 | 1.29053 | 0.842926 |
-| ss_cold_cm135 | high | 13.2327 | -14.4552 | -11.8097 | **10.0411 stretch missed** | 1.2211 | 0.872139 |
-| ss_cold_cm135 | low | 6.71361 | -14.2818 | -11.4874 | 18.431 | 1.13091 | 0.890411 |
-| ss_cold_cm145 | high | 13.0608 | -14.0914 | -11.5842 | **9.9121 stretch missed** | 1.23657 | 0.868897 |
-| ss_cold_cm145 | low | 6.53778 | -14.3666 | -11.4536 | 18.308 | 1.14563 | 0.88599 |
-| ff_hot_cm135 | high | 11.885 | -16.9358 | -12.3558 | **11.1981 stretch missed** | 1.33404 | 0.785548 |
-| ff_hot_cm135 | low | 6.08237 | -18.2613 | -13.2052 | 20.107 | 1.36397 | 0.794222 |
-| ff_hot_cm145 | high | 11.8151 | -16.8039 | -12.2978 | **11.1717 stretch missed** | 1.33939 | 0.785867 |
-| ff_hot_cm145 | low | 5.99641 | -18.4491 | -13.189 | 20.177 | 1.37064 | 0.793139 |
+| ss_cold_hv | high | 13.4023 | -14.9402 | -12.2977 | **10.3808 stretch missed** | 1.15892 | 0.891123 |
+| ss_cold_hv | low | 6.73961 | -14.6189 | -11.782 | 18.932 | 1.09076 | 0.906307 |
+| ff_hot_lv | high | 11.6307 | -16.5896 | -12.2492 | **11.2336 stretch missed** | 1.35841 | 0.802688 |
+| ff_hot_lv | low | 5.96951 | -18.419 | -12.9963 | 19.749 | 1.36197 | 0.806004 |
+| slow_fastpass | high | 11.0937 | -13.6068 | -10.7401 | **9.14456 stretch missed** | 1.36717 | 0.783378 |
+| slow_fastpass | low | 5.98198 | -15.3 | -11.734 | 15.553 | 1.31443 | 0.806201 |
+| fast_slowpass | high | 13.9021 | -18.4756 | -14.9392 | 13.8811 | **0.888342 missed** | 0.973247 |
+| fast_slowpass | low | 6.72527 | -17.5392 | -13.3905 | 24.499 | **0.993632 missed** | 0.936605 |
+| mosss_hbtbcs_cold | high | 13.1951 | -19.4894 | -13.4905 | 12.8233 | 1.10885 | 0.879387 |
+| mosss_hbtbcs_cold | low | 6.79893 | -18.3155 | -13.0946 | 22.437 | 1.13509 | 0.86177 |
+| mosss_hbtbcs_hot | high | 11.7589 | -14.4799 | -11.991 | **10.8501 stretch missed** | 1.21684 | 0.863135 |
+| mosss_hbtbcs_hot | low | 6.31035 | -15.9667 | -12.4949 | 18.86 | 1.19271 | 0.865953 |
+| mosff_hbtwcs_cold | high | 13.1839 | -16.3296 | -12.2816 | **10.5234 stretch missed** | 1.27173 | 0.832185 |
+| mosff_hbtwcs_cold | low | 6.41328 | -16.676 | -12.4126 | 19.46 | 1.20719 | 0.85087 |
+| mosff_hbtwcs_hot | high | 11.943 | -13.3101 | -11.1263 | **9.23069 stretch missed** | 1.34073 | 0.831268 |
+| mosff_hbtwcs_hot | low | 5.97598 | -14.9078 | -11.9249 | 16.748 | 1.29503 | 0.853883 |
+| ss_cold_cm135 | high | 13.235 | -14.5497 | -12.0426 | **10.2498 stretch missed** | 1.16916 | 0.888964 |
+| ss_cold_cm135 | low | 6.71398 | -14.3321 | -11.5796 | 18.52 | 1.09826 | 0.904223 |
+| ss_cold_cm145 | high | 13.0631 | -14.166 | -11.8061 | **10.1118 stretch missed** | 1.1859 | 0.885093 |
+| ss_cold_cm145 | low | 6.53814 | -14.4138 | -11.545 | 18.392 | 1.11168 | 0.899305 |
+| ff_hot_cm135 | high | 11.8864 | -17.1447 | -12.5545 | **11.3823 stretch missed** | 1.33404 | 0.80164 |
+| ff_hot_cm135 | low | 6.08265 | -18.3989 | -13.3012 | 20.187 | 1.33737 | 0.807102 |
+| ff_hot_cm145 | high | 11.8165 | -17.0011 | -12.492 | **11.3495 stretch missed** | 1.3394 | 0.801782 |
+| ff_hot_cm145 | low | 5.99668 | -18.591 | -13.2838 | 20.261 | 1.34313 | 0.805928 |
 
 ## noise
 
@@ -113,30 +97,30 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|
 | limit | high | at most 7 dB, stretch at most 5 dB |
 | limit | low | no row |
-| ss_cold_hv | high | 2.3474 |
-| ss_cold_hv | low | 4.4146 |
-| ff_hot_lv | high | 3.26093 |
-| ff_hot_lv | low | 5.4161 |
-| slow_fastpass | high | 3.58412 |
-| slow_fastpass | low | 5.5602 |
-| fast_slowpass | high | 2.10013 |
-| fast_slowpass | low | 4.2836 |
-| mosss_hbtbcs_cold | high | 2.24782 |
-| mosss_hbtbcs_cold | low | 4.2236 |
-| mosss_hbtbcs_hot | high | 3.19486 |
-| mosss_hbtbcs_hot | low | 5.2719 |
-| mosff_hbtwcs_cold | high | 2.41122 |
-| mosff_hbtwcs_cold | low | 4.5259 |
-| mosff_hbtwcs_hot | high | 3.33628 |
-| mosff_hbtwcs_hot | low | 5.6028 |
-| ss_cold_cm135 | high | 2.37251 |
-| ss_cold_cm135 | low | 4.4072 |
-| ss_cold_cm145 | high | 2.3932 |
-| ss_cold_cm145 | low | 4.4447 |
-| ff_hot_cm135 | high | 3.192 |
-| ff_hot_cm135 | low | 5.3737 |
-| ff_hot_cm145 | high | 3.21485 |
-| ff_hot_cm145 | low | 5.4146 |
+| ss_cold_hv | high | 2.34751 |
+| ss_cold_hv | low | 4.4148 |
+| ff_hot_lv | high | 3.26103 |
+| ff_hot_lv | low | 5.4162 |
+| slow_fastpass | high | 3.58423 |
+| slow_fastpass | low | 5.5603 |
+| fast_slowpass | high | 2.10022 |
+| fast_slowpass | low | 4.2837 |
+| mosss_hbtbcs_cold | high | 2.2479 |
+| mosss_hbtbcs_cold | low | 4.2237 |
+| mosss_hbtbcs_hot | high | 3.19498 |
+| mosss_hbtbcs_hot | low | 5.272 |
+| mosff_hbtwcs_cold | high | 2.41131 |
+| mosff_hbtwcs_cold | low | 4.526 |
+| mosff_hbtwcs_hot | high | 3.33641 |
+| mosff_hbtwcs_hot | low | 5.6029 |
+| ss_cold_cm135 | high | 2.37263 |
+| ss_cold_cm135 | low | 4.4073 |
+| ss_cold_cm145 | high | 2.39331 |
+| ss_cold_cm145 | low | 4.4448 |
+| ff_hot_cm135 | high | 3.19209 |
+| ff_hot_cm135 | low | 5.3738 |
+| ff_hot_cm145 | high | 3.21494 |
+| ff_hot_cm145 | low | 5.4147 |
 
 ## cmloop
 
@@ -144,48 +128,48 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|---|
 | limit | high | no row | no row | at least 60 deg | no row |
 | limit | low | no row | no row | at least 60 deg | no row |
-| ss_cold_hv | high | 4.6519e+07 | -102.85 | 77.1523 | 35.482 |
-| ss_cold_hv | low | 3.6191e+07 | -99.365 | 80.6353 | 32.923 |
-| ff_hot_lv | high | 3.3696e+07 | -96.415 | 83.5848 | 29.102 |
-| ff_hot_lv | low | 2.5725e+07 | -93.333 | 86.6674 | 26.141 |
-| slow_fastpass | high | 2.8493e+07 | -93.343 | 86.657 | 24.545 |
-| slow_fastpass | low | 2.2358e+07 | -90.381 | 89.6186 | 21.528 |
-| fast_slowpass | high | 5.2621e+07 | -106.25 | 73.7519 | 36.663 |
-| fast_slowpass | low | 4.0384e+07 | -101.82 | 78.1812 | 33.946 |
-| mosss_hbtbcs_cold | high | 4.2513e+07 | -99.128 | 80.8721 | 28.112 |
-| mosss_hbtbcs_cold | low | 3.279e+07 | -95.149 | 84.8507 | 24.975 |
-| mosss_hbtbcs_hot | high | 2.8162e+07 | -91.948 | 88.0518 | 20.486 |
-| mosss_hbtbcs_hot | low | 2.1933e+07 | -87.655 | 92.345 | 17.152 |
-| mosff_hbtwcs_cold | high | 4.9591e+07 | -102.95 | 77.0539 | 36.089 |
-| mosff_hbtwcs_cold | low | 3.7979e+07 | -99.126 | 80.8739 | 33.49 |
-| mosff_hbtwcs_hot | high | 3.5676e+07 | -98.321 | 81.6791 | 34.41 |
-| mosff_hbtwcs_hot | low | 2.7368e+07 | -95.607 | 84.3929 | 31.844 |
-| ss_cold_cm135 | high | 4.2787e+07 | -100.26 | 79.7402 | 29.161 |
-| ss_cold_cm135 | low | 3.3239e+07 | -96.542 | 83.4581 | 26.013 |
-| ss_cold_cm145 | high | 3.799e+07 | -93.8 | 86.1999 | 19.335 |
-| ss_cold_cm145 | low | 2.9268e+07 | -88.045 | 91.9554 | 15.502 |
-| ff_hot_cm135 | high | 3.2222e+07 | -96.88 | 83.1196 | 33.67 |
-| ff_hot_cm135 | low | 2.5013e+07 | -94.451 | 85.5488 | 31.354 |
-| ff_hot_cm145 | high | 3.4467e+07 | -97.468 | 82.532 | 33.374 |
-| ff_hot_cm145 | low | 2.637e+07 | -94.692 | 85.3077 | 30.875 |
+| ss_cold_hv | high | 4.652e+07 | -102.86 | 77.1438 | 35.482 |
+| ss_cold_hv | low | 3.6191e+07 | -99.37 | 80.6303 | 32.923 |
+| ff_hot_lv | high | 3.3697e+07 | -96.419 | 83.5807 | 29.102 |
+| ff_hot_lv | low | 2.5725e+07 | -93.335 | 86.665 | 26.141 |
+| slow_fastpass | high | 2.8493e+07 | -93.347 | 86.6535 | 24.545 |
+| slow_fastpass | low | 2.2358e+07 | -90.384 | 89.6164 | 21.528 |
+| fast_slowpass | high | 5.2623e+07 | -106.26 | 73.7421 | 36.663 |
+| fast_slowpass | low | 4.0384e+07 | -101.82 | 78.1758 | 33.946 |
+| mosss_hbtbcs_cold | high | 4.2514e+07 | -99.134 | 80.866 | 28.112 |
+| mosss_hbtbcs_cold | low | 3.279e+07 | -95.153 | 84.847 | 24.975 |
+| mosss_hbtbcs_hot | high | 2.8162e+07 | -91.952 | 88.0478 | 20.486 |
+| mosss_hbtbcs_hot | low | 2.1933e+07 | -87.657 | 92.3426 | 17.152 |
+| mosff_hbtwcs_cold | high | 4.9592e+07 | -102.95 | 77.0463 | 36.089 |
+| mosff_hbtwcs_cold | low | 3.798e+07 | -99.13 | 80.8696 | 33.49 |
+| mosff_hbtwcs_hot | high | 3.5676e+07 | -98.326 | 81.6736 | 34.41 |
+| mosff_hbtwcs_hot | low | 2.7368e+07 | -95.61 | 84.3897 | 31.844 |
+| ss_cold_cm135 | high | 4.2788e+07 | -100.27 | 79.7328 | 29.161 |
+| ss_cold_cm135 | low | 3.3239e+07 | -96.546 | 83.4537 | 26.013 |
+| ss_cold_cm145 | high | 3.799e+07 | -93.806 | 86.1937 | 19.335 |
+| ss_cold_cm145 | low | 2.9268e+07 | -88.048 | 91.9517 | 15.502 |
+| ff_hot_cm135 | high | 3.2222e+07 | -96.884 | 83.1155 | 33.67 |
+| ff_hot_cm135 | low | 2.5013e+07 | -94.454 | 85.5463 | 31.354 |
+| ff_hot_cm145 | high | 3.4467e+07 | -97.472 | 82.5277 | 33.374 |
+| ff_hot_cm145 | low | 2.637e+07 | -94.695 | 85.3051 | 30.875 |
 
 ## modes
 
 | Crossing | Range | vocm_startup_v | vocm_v | idd_ma | isteer1_ma | isteer2_ma | idd_pd_ma | vce_first | vce_second | vce_pd_v | vce_on_v | tail_high | tail_low | tail_released | tail_restarted | vce_tail_min_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | both in turn | 1.4 to 1.5 V | 1.4 to 1.5 V | at most 24 mA at tt only | no row | no row | no row | no row | no row | at most 1.5 V | at most 1.5 V | no row | no row | no row | no row | no row |
-| ss_cold_hv | both in turn | 1.4584..1.4632 | 1.4584..1.4632 | 16.554..16.757 | 3.4079..3.529 | 3.4079..3.529 | 0.10024 | 1.373 | 1.0602 | 1.37297 | 1.37297 | 0.4359 | 0.44096 | 0.4359 | 0.44096 | 0.4359 |
-| ff_hot_lv | both in turn | 1.45012..1.45453 | 1.45011..1.45453 | 16.593..16.79 | 3.6812..3.801 | 3.6812..3.801 | 0.10059 | 1.1307 | 1.0033 | 1.13071 | 1.13071 | 0.56773 | 0.57263 | 0.56773 | 0.57263 | 0.56773 |
-| slow_fastpass | both in turn | 1.44574..1.44899 | 1.44574..1.449 | 16.553..16.712 | 3.6913..3.7864 | 3.6913..3.7864 | 0.10061 | 1.1405 | 0.99887 | 1.14052 | 1.14052 | 0.54644 | 0.5504 | 0.54644 | 0.5504 | 0.54644 |
-| fast_slowpass | both in turn | 1.46033..1.46588 | 1.46033..1.46588 | 16.57..16.804 | 3.3769..3.5162 | 3.3769..3.5162 | 0.1002 | 1.3704 | 1.1343 | 1.37039 | 1.37039 | 0.45169 | 0.45749 | 0.45169 | 0.45749 | 0.45169 |
-| mosss_hbtbcs_cold | both in turn | 1.45003..1.45383 | 1.45003..1.45383 | 16.535..16.71 | 4.0498..4.1541 | 4.0498..4.1541 | 0.10029 | 1.2975 | 1.0184 | 1.29753 | 1.29753 | 0.46067 | 0.46503 | 0.46067 | 0.46503 | 0.46067 |
-| mosss_hbtbcs_hot | both in turn | 1.44567..1.44818 | 1.44569..1.4482 | 16.539..16.686 | 4.1061..4.1904 | 4.1061..4.1904 | 0.1006 | 1.1685 | 1.0099 | 1.16854 | 1.16854 | 0.55666 | 0.56031 | 0.55666 | 0.56031 | 0.55666 |
-| mosff_hbtwcs_cold | both in turn | 1.45716..1.46267 | 1.45716..1.46267 | 16.574..16.805 | 2.9142..3.0544 | 2.9142..3.0544 | 0.1002 | 1.3189 | 1.0553 | 1.31888 | 1.31888 | 0.44605 | 0.4518 | 0.44605 | 0.4518 | 0.44605 |
-| mosff_hbtwcs_hot | both in turn | 1.45696..1.46218 | 1.45694..1.46217 | 16.594..16.816 | 2.9982..3.132 | 2.9982..3.132 | 0.10056 | 1.1916 | 0.99433 | 1.19157 | 1.19157 | 0.53741 | 0.54292 | 0.53741 | 0.54292 | 0.53741 |
-| ss_cold_cm135 | both in turn | 1.40366..1.40758 | 1.40366..1.40758 | 16.521..16.701 | 4.189..4.2945 | 4.189..4.2945 | 0.10031 | 1.3332 | 1.0417 | 1.3332 | 1.3332 | 0.38539 | 0.38986 | 0.38539 | 0.38986 | 0.38539 |
-| ss_cold_cm145 | both in turn | 1.49723..1.49959 | 1.49723..1.49959 | 16.506..16.662 | 4.5578..4.6451 | 4.5578..4.6451 | 0.10027 | 1.2969 | 1.0254 | 1.29685 | 1.29685 | 0.48449 | 0.48835 | 0.48449 | 0.48835 | 0.48449 |
-| ff_hot_cm135 | both in turn | 1.40548..1.41059 | 1.40546..1.41058 | 16.615..16.832 | 2.254..2.3873 | 2.254..2.3873 | 0.10059 | 1.1842 | 0.95147 | 1.18417 | 1.18417 | 0.51855 | 0.52394 | 0.51855 | 0.52394 | 0.51855 |
-| ff_hot_cm145 | both in turn | **1.50967 missed** | **1.50966 missed** | 16.628..16.849 | 2.7386..2.8739 | 2.7386..2.8739 | 0.10053 | 1.1671 | 1.0522 | 1.16706 | 1.16706 | 0.61827 | 0.62376 | 0.61827 | 0.62376 | 0.61827 |
+| ss_cold_hv | both in turn | 1.4584..1.4632 | 1.4584..1.4632 | 16.554..16.757 | 3.4079..3.529 | 3.4079..3.529 | 0.10024 | 1.373 | 1.0601 | 1.37304 | 1.37304 | 0.4359 | 0.44096 | 0.4359 | 0.44096 | 0.4359 |
+| ff_hot_lv | both in turn | 1.45012..1.45453 | 1.45011..1.45453 | 16.593..16.79 | 3.6812..3.801 | 3.6812..3.801 | 0.1006 | 1.1306 | 1.0034 | 1.13063 | 1.13063 | 0.56773 | 0.57263 | 0.56773 | 0.57263 | 0.56773 |
+| slow_fastpass | both in turn | 1.44574..1.44899 | 1.44574..1.449 | 16.553..16.712 | 3.6913..3.7864 | 3.6913..3.7864 | 0.10061 | 1.1427 | 0.99939 | 1.1427 | 1.1427 | 0.54644 | 0.5504 | 0.54644 | 0.5504 | 0.54644 |
+| fast_slowpass | both in turn | 1.46033..1.46588 | 1.46033..1.46588 | 16.57..16.804 | 3.3769..3.5162 | 3.3769..3.5162 | 0.1002 | 1.3702 | 1.1336 | 1.37019 | 1.37019 | 0.45169 | 0.45749 | 0.45169 | 0.45749 | 0.45169 |
+| mosss_hbtbcs_cold | both in turn | 1.45003..1.45383 | 1.45003..1.45383 | 16.535..16.71 | 4.0498..4.1541 | 4.0498..4.1541 | 0.10029 | 1.2974 | 1.0184 | 1.29743 | 1.29743 | 0.46067 | 0.46503 | 0.46067 | 0.46503 | 0.46067 |
+| mosss_hbtbcs_hot | both in turn | 1.44567..1.44818 | 1.44569..1.4482 | 16.539..16.686 | 4.1061..4.1904 | 4.1061..4.1904 | 0.1006 | 1.1669 | 1.0091 | 1.16694 | 1.16694 | 0.55666 | 0.56031 | 0.55666 | 0.56031 | 0.55666 |
+| mosff_hbtwcs_cold | both in turn | 1.45716..1.46267 | 1.45716..1.46267 | 16.574..16.805 | 2.9142..3.0544 | 2.9142..3.0544 | 0.1002 | 1.3196 | 1.054 | 1.31962 | 1.31962 | 0.44605 | 0.4518 | 0.44605 | 0.4518 | 0.44605 |
+| mosff_hbtwcs_hot | both in turn | 1.45696..1.46218 | 1.45694..1.46217 | 16.594..16.816 | 2.9982..3.132 | 2.9982..3.132 | 0.10057 | 1.1914 | 0.99444 | 1.19144 | 1.19144 | 0.53741 | 0.54292 | 0.53741 | 0.54292 | 0.53741 |
+| ss_cold_cm135 | both in turn | 1.40366..1.40758 | 1.40366..1.40758 | 16.521..16.701 | 4.189..4.2945 | 4.189..4.2945 | 0.10031 | 1.3329 | 1.0413 | 1.33291 | 1.33291 | 0.38539 | 0.38986 | 0.38539 | 0.38986 | 0.38539 |
+| ss_cold_cm145 | both in turn | 1.49723..1.49959 | 1.49723..1.49959 | 16.506..16.662 | 4.5578..4.6451 | 4.5578..4.6451 | 0.10028 | 1.2955 | 1.025 | 1.29548 | 1.29548 | 0.48449 | 0.48835 | 0.48449 | 0.48835 | 0.48449 |
+| ff_hot_cm135 | both in turn | 1.40548..1.41059 | 1.40546..1.41058 | 16.615..16.832 | 2.254..2.3873 | 2.254..2.3873 | 0.10058 | 1.1839 | 0.95221 | 1.18391 | 1.18391 | 0.51855 | 0.52394 | 0.51855 | 0.52394 | 0.51855 |
+| ff_hot_cm145 | both in turn | **1.50967 missed** | **1.50966 missed** | 16.628..16.849 | 2.7386..2.8739 | 2.7386..2.8739 | 0.10053 | 1.1671 | 1.0522 | 1.16708 | 1.16708 | 0.61827 | 0.62376 | 0.61827 | 0.62376 | 0.61827 |
 
 ## tran
 
@@ -193,30 +177,30 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|
 | limit | high | no row | no row | 11 to 14 dB |
 | limit | low | no row | no row | no row |
-| ss_cold_hv | high | 0.02 | 0.04677 | 13.3994 |
-| ss_cold_hv | low | 0.02 | 0.021725 | 6.7393 |
-| ff_hot_lv | high | 0.02 | 0.038144 | 11.6286 |
-| ff_hot_lv | low | 0.02 | 0.019882 | 5.9694 |
-| slow_fastpass | high | 0.02 | 0.035858 | 11.0918 |
-| slow_fastpass | low | 0.02 | 0.01991 | 5.9817 |
-| fast_slowpass | high | 0.02 | 0.049541 | 13.8993 |
-| fast_slowpass | low | 0.02 | 0.02169 | 6.7252 |
-| mosss_hbtbcs_cold | high | 0.02 | 0.04567 | 13.1927 |
-| mosss_hbtbcs_cold | low | 0.02 | 0.021874 | 6.7988 |
-| mosss_hbtbcs_hot | high | 0.02 | 0.038711 | 11.7566 |
-| mosss_hbtbcs_hot | low | 0.02 | 0.020677 | 6.31 |
-| mosff_hbtwcs_cold | high | 0.02 | 0.045611 | 13.1814 |
-| mosff_hbtwcs_cold | low | 0.02 | 0.020925 | 6.4132 |
-| mosff_hbtwcs_hot | high | 0.02 | 0.039538 | 11.9405 |
-| mosff_hbtwcs_hot | low | 0.02 | 0.019897 | 5.9758 |
-| ss_cold_cm135 | high | 0.02 | 0.045878 | 13.2322 |
-| ss_cold_cm135 | low | 0.02 | 0.021661 | 6.7138 |
-| ss_cold_cm145 | high | 0.02 | 0.044979 | 13.0602 |
-| ss_cold_cm145 | low | 0.02 | 0.021227 | 6.538 |
-| ff_hot_cm135 | high | 0.02 | 0.039284 | 11.8843 |
-| ff_hot_cm135 | low | 0.02 | 0.020143 | 6.0825 |
-| ff_hot_cm145 | high | 0.02 | 0.038969 | 11.8144 |
-| ff_hot_cm145 | low | 0.02 | 0.019945 | 5.9966 |
+| ss_cold_hv | high | 0.02 | 0.046783 | 13.4018 |
+| ss_cold_hv | low | 0.02 | 0.021726 | 6.7397 |
+| ff_hot_lv | high | 0.02 | 0.03815 | 11.63 |
+| ff_hot_lv | low | 0.02 | 0.019883 | 5.9696 |
+| slow_fastpass | high | 0.02 | 0.035864 | 11.0932 |
+| slow_fastpass | low | 0.02 | 0.019911 | 5.982 |
+| fast_slowpass | high | 0.02 | 0.049553 | 13.9015 |
+| fast_slowpass | low | 0.02 | 0.021691 | 6.7255 |
+| mosss_hbtbcs_cold | high | 0.02 | 0.04568 | 13.1945 |
+| mosss_hbtbcs_cold | low | 0.02 | 0.021875 | 6.7991 |
+| mosss_hbtbcs_hot | high | 0.02 | 0.038718 | 11.7582 |
+| mosss_hbtbcs_hot | low | 0.02 | 0.020678 | 6.3103 |
+| mosff_hbtwcs_cold | high | 0.02 | 0.045622 | 13.1835 |
+| mosff_hbtwcs_cold | low | 0.02 | 0.020925 | 6.4135 |
+| mosff_hbtwcs_hot | high | 0.02 | 0.039547 | 11.9423 |
+| mosff_hbtwcs_hot | low | 0.02 | 0.019898 | 5.9761 |
+| ss_cold_cm135 | high | 0.02 | 0.045891 | 13.2346 |
+| ss_cold_cm135 | low | 0.02 | 0.021662 | 6.7141 |
+| ss_cold_cm145 | high | 0.02 | 0.044991 | 13.0625 |
+| ss_cold_cm145 | low | 0.02 | 0.021228 | 6.5383 |
+| ff_hot_cm135 | high | 0.02 | 0.03929 | 11.8857 |
+| ff_hot_cm135 | low | 0.02 | 0.020143 | 6.0827 |
+| ff_hot_cm145 | high | 0.02 | 0.038975 | 11.8158 |
+| ff_hot_cm145 | low | 0.02 | 0.019945 | 5.9968 |
 
 ## tail
 
@@ -238,21 +222,21 @@ These figures miss a stretch row, which gates nothing.
 
 ## cmfb
 
-| Crossing | Range | figures |
-|---|---|---|
-| limit | no range pin | none printed by any run |
-| ss_cold_hv | no range pin | **run failed** |
-| ff_hot_lv | no range pin | **run failed** |
-| slow_fastpass | no range pin | **run failed** |
-| fast_slowpass | no range pin | **run failed** |
-| mosss_hbtbcs_cold | no range pin | **run failed** |
-| mosss_hbtbcs_hot | no range pin | **run failed** |
-| mosff_hbtwcs_cold | no range pin | **run failed** |
-| mosff_hbtwcs_hot | no range pin | **run failed** |
-| ss_cold_cm135 | no range pin | **run failed** |
-| ss_cold_cm145 | no range pin | **run failed** |
-| ff_hot_cm135 | no range pin | **run failed** |
-| ff_hot_cm145 | no range pin | **run failed** |
+| Crossing | Range | vocm_v | vicm_v | isteer1_ma | isteer2_ma | vheader_mv | idd_bias_ma | vgate_v | vibias_v | isteer_max_ma | vout_max_v | isteer_pd_ua | iheader_pd_ua | idd_pd_ua | vgate_pd_v | vout_pd_v | sweep_points | sweep_points_in_range | vocm_sweep_min_v | vocm_sweep_max_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | no range pin | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row |
+| ss_cold_hv | no range pin | 1.4631 | 1.4084 | 2.4807 | 2.4807 | 45.679 | 0.16263 | 1.2263 | 1.6185 | 6.6983 | 2.0204 | 1.6585e-08 | 1.6485e-07 | 2.2575e-07 | 2.625 | 1.4 | 15 | 15 | 1.4514 | 1.4657 |
+| ff_hot_lv | no range pin | 1.4537 | 1.4083 | 2.7904 | 2.7904 | 37.517 | 0.16596 | 1.1273 | 1.5516 | 6.4495 | 1.8632 | 0.0019808 | 0.020177 | 0.024282 | 2.375 | 1.4 | 15 | 15 | 1.4499 | 1.4631 |
+| slow_fastpass | no range pin | 1.4512 | 1.4079 | 2.8668 | 2.8668 | 53.813 | 0.16245 | 0.93909 | 1.4356 | 5.8967 | 1.7945 | 0.00014756 | 0.0016127 | 0.0019552 | 2.375 | 1.4 | 15 | 15 | 1.4454 | 1.461 |
+| fast_slowpass | no range pin | 1.4649 | 1.4086 | 2.4135 | 2.4135 | 29.859 | 0.1657 | 1.4052 | 1.7358 | 7.1768 | 2.0884 | 7.2801e-07 | 7.5153e-06 | 1.6521e-05 | 2.625 | 1.4 | 15 | 15 | 1.4572 | 1.4673 |
+| mosss_hbtbcs_cold | no range pin | 1.4548 | 1.4079 | 3.2636 | 3.2636 | 41.558 | 0.16226 | 0.85667 | 1.3685 | 6.1722 | 1.8098 | 1.5844e-08 | 1.57e-07 | 1.751e-07 | 2.375 | 1.4 | 15 | 15 | 1.4503 | 1.4623 |
+| mosss_hbtbcs_hot | no range pin | 1.4535 | 1.4076 | 3.3445 | 3.3445 | 48.843 | 0.16237 | 0.84337 | 1.4356 | 5.8882 | 1.7683 | 0.00014756 | 0.0016127 | 0.0019552 | 2.375 | 1.4 | 15 | 15 | 1.4445 | 1.4634 |
+| mosff_hbtwcs_cold | no range pin | 1.461 | 1.4087 | 1.8725 | 1.8725 | 32.699 | 0.16572 | 1.501 | 1.7358 | 7.2601 | 2.111 | 7.2801e-07 | 7.5153e-06 | 1.6506e-05 | 2.625 | 1.4 | 15 | 15 | 1.4541 | 1.4638 |
+| mosff_hbtwcs_hot | no range pin | 1.4618 | 1.4088 | 1.9816 | 1.9816 | 39.425 | 0.16626 | 1.5139 | 1.8016 | 7.0033 | 2.0751 | 0.0020475 | 0.020914 | 0.026929 | 2.625 | 1.4 | 15 | 15 | 1.452 | 1.465 |
+| ss_cold_cm135 | no range pin | 1.4091 | 1.3579 | 3.4415 | 3.4415 | 40.039 | 0.16096 | 0.81879 | 1.3685 | 6.2188 | 1.7766 | 1.599e-08 | 1.5855e-07 | 1.8189e-07 | 2.375 | 1.35 | 15 | 15 | 1.4047 | 1.4161 |
+| ss_cold_cm145 | no range pin | 1.5059 | 1.4574 | 3.9062 | 3.9062 | 35.992 | 0.16318 | 0.74078 | 1.3685 | 6.0794 | 1.7934 | 1.5698e-08 | 1.5547e-07 | 1.7712e-07 | 2.375 | 1.45 | 15 | 15 | 1.4945 | 1.5153 |
+| ff_hot_cm135 | no range pin | 1.4093 | 1.3592 | 1.0625 | 1.0625 | 45.394 | 0.16544 | 1.7101 | 1.8016 | 7.1653 | 2.0908 | 0.0020611 | 0.021066 | 0.02711 | 2.625 | 1.35 | 15 | 15 | 1.4012 | 1.4161 |
+| ff_hot_cm145 | no range pin | 1.5079 | 1.4589 | 1.6357 | 1.6357 | 41.668 | 0.16701 | 1.586 | 1.8016 | 6.9904 | 2.1058 | 0.0020341 | 0.020764 | 0.02675 | 2.625 | 1.45 | 15 | 15 | 1.4977 | 1.5116 |
 
 ## cmfb_loop
 

@@ -18,6 +18,76 @@ Failures met while bringing the gain block up, each with its cause and the fix. 
 
 **The input resistance spread over the corners with the resistors.** At ss_hot the input resistance per side was 73 ohm to 80 ohm against 50 ohm at ff_cold, because Rin follows the rppd sheet and 1/gm while the 50 ohm load does not, and with Rc at 180 ohm the two ports could not both be centred on 50 ohm. A termination of 300 ohm per side between the inputs (XRT1, XRT2) and Rc raised to 220 ohm give the calculator one more degree of freedom, and it now centres both ports at tt (S11 and S22 below -30 dB at DC). The cost is the source-referred offset, which grows by the termination's share (1 + 50/Rf + 50/300, 1.43 in the low range), and about 0.4 dB of noise figure.
 
+## Drawn core
+
+The core (gs_core) is drawn by layout/gs_core.py from the kit's PCells and simulated from signoff's capacitance-only extraction in every row of the whole circuit. The figures below come from that extraction unless a note says otherwise.
+
+**The first drawing cost 4.5 GHz of bandwidth.** Its extraction carried 78 fF on each input and 100 fF on each output (13 fF between the outputs, 25 fF from each output and input to its emitter, and perimeter loops of the input and output nets around the array), and e1 and e2 shared 72 fF under a 30 um TopMetal2 trunk. The high-range bandwidth fell from 13.3 GHz (schematic) to 8.8 GHz at tt and 7.4 GHz at ss_hot, below the 8 GHz limit, and S22 to -9.4 dB at ss_hot (`signoff sim signoff/gainstage.toml sp` at every corner). Removing every extracted capacitor gave back 12.3 GHz, so the wiring was the cause. The second drawing puts the base and collector lines of each row on Metal1 with an emitter-tied strip between them, the four spines on Metal4 beside the array with each output next to the other side's input, Rc to the right of the array, and Re and the Re switch directly below it with the emitter strips running straight down. The Rf switch's source and drain meet only on its own Metal1, which took 14.6 fF to 4.0 fF between its two nodes. Its extraction carries 44 fF on each input and 55 fF to 57 fF on each output, with the couplings below (`make couplings`). The area went from 15623 um2 to 12316 um2.
+
+| Coupling | First drawing | Now |
+|---|---|---|
+| outp to inn (adds to XCN1) | 7.15 fF | 2.72 fF |
+| outp to inp (adds to the pair's Ccb) | 4.20 fF | 0.89 fF |
+| outn to inp | 5.73 fF | 2.92 fF |
+| outp to outn | 13.1 fF | 3.89 fF |
+| inp to inn | 9.1 fF | 3.25 fF |
+
+**The neutralization was rebalanced on the extraction.** With the extracted couplings the capacitors stood 1.05 times the pair's Ccb plus 1.8 fF. More capacitance lowered both the input and the output capacitance: from 73 fF to 84 fF per capacitor, S22 at ss_hot in the high range went from -10.05 dB to -10.45 dB and the bandwidth from 8.6 GHz to 9.0 GHz, while the Rollett k at ss_cold fell from 1.27 to 1.06 (low range). At 7.8 um it fell to 0.97. The capacitors are now 7.35 um (81 fF, 1.09 times Ccb).
+
+**The Rollett k falls below 1 where the MIM and HBT corners part.** At the crossing fast_slowpass (MOS ff, HBT bcs, passives wcs, -20 C, 2.625 V) the MIM sits at its high corner and the pair's Ccb at its low one, so the neutralization is too large by both. k falls to 0.89 in the high range there with 7.35 um, and to 0.99 with 7.21 um. At 6.9 um it is 1.09, but S22 at ss_hot then misses its limit (-9.97 dB). No capacitor size holds both, so the crossing stays open in signoff/pending. Capacitors that track the pair's own junctions (collector-base junctions of dummy npn13G2 units) are the fix we would try next.
+
+**S11 and S22 keep less than a fifth of their window.** The aim of -11.5 dB at every corner is met on the schematic (-12.35 dB and -12.05 dB at ss_hot with the wiring estimates of gainstage.spice) and missed on the extraction (about -11.5 dB and -10.3 dB at ss_hot, high range). At ss_hot the output holds about 390 fF at 5 GHz: 95 fF of neutralization, 76 fF of steering drains, 50 fF of the specified load, 33 fF of pair collectors, 30 fF behind the Rf branch and 55 fF of wiring. Three recorded attempts: the Rf switch moved and the termination added (schematic, -12.05 dB), the wiring capacitance cut to about half in the second drawing (-10.1 dB), and the neutralization rebalanced with the steering devices on shared drains (-10.3 dB). A smaller Rf switch (40 um) was tried on the schematic and made S22 0.2 dB worse, because the shorter Rf halves isolate its junctions less.
+
+**The collector lines exceed the kit's current density.** Each row's collector line on Metal1 carries up to 2 mA per um of width at its Rc end, against the 1 mA/um of the kit's tech LEF. Holding the LEF figure would add about 8 fF to each output, which S22 at ss_hot can't take. Electromigration is not checked by signoff, and this stays open in signoff/pending.
+
+**The wiring resistance costs 2 dB of S11.** signoff extracts the core with capacitance only, and the rows are judged on that. One RC extraction of the same layout (`make rc-compare`, tools/rc_compare.py, which adds parasitics = "rc" to a copy of the configuration) gives at tt:
+
+| Range | Figure | C only | RC | Difference |
+|---|---|---|---|---|
+| high | S21 | 12.64 dB | 13.03 dB | +0.40 dB |
+| high | worst S11 | -15.91 dB | -13.97 dB | +1.95 dB |
+| high | worst S22 | -12.42 dB | -12.12 dB | +0.30 dB |
+| high | bandwidth | 10.83 GHz | 10.88 GHz | +0.04 GHz |
+| high | least k | 1.259 | 1.286 | +0.03 |
+| low | S21 | 6.43 dB | 7.15 dB | +0.72 dB |
+| low | worst S11 | -16.61 dB | -14.62 dB | +1.99 dB |
+| low | worst S22 | -12.59 dB | -12.13 dB | +0.46 dB |
+| low | bandwidth | 19.48 GHz | 18.32 GHz | -1.15 GHz |
+| low | least k | 1.200 | 1.394 | +0.19 |
+
+The same RC extraction at ss_hot (`signoff sim build/rc_compare/gainstage_rc.toml sp --corner ss_hot --at high_range=0,1`) gives S11 of -10.29 dB and S22 of -9.85 dB in the high range, and k of 0.954 in the low range, so the capacitance-only rows read optimistic by more than their margins. The layout script puts 15.9 ohm end to end on each row's Metal1 base line and 14.7 ohm on its collector line, and 0.19 ohm to 0.26 ohm on the emitter path (against the 0.1 ohm aimed at). Straps on a higher metal over the row lines, at the cost of some capacitance, are the next layout step, and until then the RC figures stay open in signoff/pending.
+
+**Input capacitance by device group.** `make input-capacitance` (tools/cin_groups.py) puts a probe in series with each group's inp terminal in a copy of the schematic and reads the imaginary part of its current over v(inp) in an .ac run at ss_hot, so the groups add up to the pin's own capacitance. The pair's row includes its Miller charge, which the neutralization takes back, and the Rf rows are negative because the output lags the input. The extraction adds the in-core wiring: 44 fF per input in all, of which 23 fF go to ground, 13 fF to the input's own emitter (which follows the base) and 3 fF to each other pin.
+
+| Group (schematic, ss_hot) | High range, 1 GHz | High range, 5 GHz | Low range, 1 GHz | Low range, 5 GHz |
+|---|---|---|---|---|
+| pair units (40 bases) | 463 fF | 412 fF | 294 fF | 279 fF |
+| neutralization XCN2 | -219 fF | -164 fF | -76 fF | -60 fF |
+| Rf, fixed part XRF1 | -147 fF | -104 fF | -49 fF | -41 fF |
+| Rf branch with its switch | 63 fF | 38 fF | -40 fF | -29 fF |
+| termination XRT1 | 0 fF | 0 fF | 0 fF | 0 fF |
+| input sense resistor | 3 fF | 3 fF | 3 fF | 3 fF |
+| wiring estimate between the blocks (XCI1) | 11 fF | 11 fF | 11 fF | 11 fF |
+| total at the pin | 175 fF | 196 fF | 143 fF | 164 fF |
+
+The wiring estimates that stay in cells/gainstage.spice are for the nets between the blocks: 10 fF on each input and 15 fF on each output for about 40 um of Metal3 from the pins to the core and to the steering sources beside it, and 40 fF on each emitter for its run along the 80 tail units.
+
+## Crossings and the common mode
+
+**The crossings of the specification's ranges.** `make crossings` (tools/crossings.py) runs every bench once at twelve crossings that the five locked corners leave out, from a scratch configuration under build/ with the specification's rows unchanged, and writes doc/crossings.md, misses included. The final run on the drawn core took 17 minutes on two cores and missed four figures. The Rollett k at fast_slowpass (0.888 in the high range, 0.994 in the low range) is described under the drawn core above. The output common mode at ff_hot with the input at 1.45 V is 1.510 V, because the loop holds the output 50 mV above the input, and at ss_cold with the input at 1.35 V the tails sit at 0.385 V, under the 0.4 V from which the kit's HBT model is fitted. The datasheet therefore states the input common-mode range, and both misses stay in signoff/pending. The greatest collector-emitter voltage over all crossings is 1.373 V (ss_cold_hv, on the pd edge), against 1.358 V before the power-down order was changed. The high-range S21 spans 11.09 dB to 13.90 dB over the crossings, inside 11 dB to 14 dB by 0.09 dB at slow_fastpass and 0.10 dB at fast_slowpass.
+
+**The common mode does not ring.** `make cmkick` (tools/cmkick.py and benches/cmkick.sp) kicks both outputs with a 0.5 mA, 20 ps current pulse in the specified terminations (50 ohm per side at the source, 100 ohm and 50 fF per side at the load) with 1 nH in series in each output lead, and prints the peak of the output common mode in the second half of a 10 ns window after the kick over the peak in the first. A current into the outputs reaches the common mode directly up to about 40 GHz, where a step on the source would reach it only through the pair. The bench integrates with the trapezoidal rule at 1 ps and reltol of 1e-6, because Gear at 1 ps damped a 30 GHz ring numerically to 0.23 over half the window. On the drawn core:
+
+| Corner | High range: peak, ring-down | Low range: peak, ring-down |
+|---|---|---|
+| tt | 15.5 mV, 0.014 | 15.2 mV, 0.012 |
+| ss_cold | 14.8 mV, 0.013 | 14.6 mV, 0.011 |
+| ss_hot | 15.4 mV, 0.010 | 15.2 mV, 0.008 |
+| ff_cold | 15.2 mV, 0.015 | 14.8 mV, 0.014 |
+| ff_hot | 16.1 mV, 0.013 | 15.7 mV, 0.010 |
+
+The second half's peak is the loop's slow tail at its start, not a ring.
+
 ## Tails
 
 **20 tail units missed the offset budget.** With 20 units at 0.4 mA and 100 mV of degeneration, the difference of the two tails over their mean spread by 1.06 % sigma (30 samples at tt, in the tail's own testbench), about twice what the plan budgeted. The kit's 10 % area draw scales each unit's internal emitter resistance (11 mV at 0.4 mA) as well as its saturation current. With those tails the whole block's offset was 1.5 mV to 1.6 mV sigma in the low range at 27 C (30 samples, with the other blocks as they stood then), against 1.5 mV. The tails are now 80 units per side at 0.1 mA with 1 kohm each, which gives 0.26 %, and signoff run gives 1.21 mV in the low range at 85 C, the worst case. The cost is about 262 fF on each emitter node instead of 69 fF, which the k and bandwidth runs include.
@@ -50,18 +120,30 @@ Failures met while bringing the gain block up, each with its cause and the fix. 
 
 ## Offset budget
 
-**The offset sat close to its limit.** After the switch branches were split, the signoff run gave 1.43 mV sigma in the low range at 85 C, against 1.5 mV. A change of netlist also reshuffles the kit's random draws among the devices, and the sigma of 30 samples is only known to about 13 %, so the margin was too thin. We ran the offset bench once per group of devices, with the kit's mismatch switched off (mm_ok=0) in every other group, in scratch copies of the project (`signoff sim signoff/gainstage.toml offset --at high_range=0 --at temp=85`, 30 samples each):
+**The offset sat close to its limit.** After the switch branches were split, the signoff run gave 1.43 mV sigma in the low range at 85 C, against 1.5 mV, and another seed gave 1.45 mV. A change of netlist also reshuffles the kit's random draws among the devices, and the sigma of 60 samples is only known to about 9 %, so we aim at 1.2 mV. The budget below was made on the final netlist by `make offset-groups` (tools/offset_groups.py), which runs the offset bench on the schematic once per group of devices with the kit's mismatch switched off (mm_ok=0) in every other group, 60 samples at the seeds of signoff run, low range, 85 C:
 
-| Group | Offset sigma, low range, 85 C |
+| Group | Offset sigma |
 |---|---|
-| pair, 32 units per side | 1.09 mV |
-| steering sources and their degeneration | 0.56 mV |
-| Rc | 0.47 mV |
-| tails and reference | 0.37 mV |
-| Rf, Re and the range switches | 0.04 mV |
+| pair, 40 units per side | 0.90 mV |
+| tails and reference | 0.43 mV |
+| steering sources, 11 instances per side | 0.29 mV |
+| Rc | 0.14 mV |
+| Re, Rf, termination, neutralization and switches | 0.03 mV |
 | rest of the common-mode loop | below 0.01 mV |
+| root sum of squares | 1.05 mV |
 
-Rc and the steering sources were well above the plan's budget of 0.2 mV and 0.4 mV. Rc is now four times the area (two segments of w = 12 um and l = 3.885 um in series), and signoff run gives 1.32 mV for the whole block in the same place. The steering sources are left as they are for now, because a larger area costs drain capacitance on the outputs, which S22 and the bandwidth pay for. Closing this margin belongs with the mismatch work.
+The pair went from 32 to 40 units per side (1.06 mV alone before), the steering sources from one instance to eleven (0.56 mV before) and Rc to four times its first area. The tails stay at 80 units, because more units would add their collector capacitance to the emitters, which the high range's bandwidth pays for.
+
+The whole block with the extracted core, 60 samples at tt, offset at the pins and referred to the source's voltage. The first pair of columns is `signoff run signoff/gainstage.toml`, the second `signoff sim signoff/gainstage.toml offset --corner tt --at high_range=0,1 --at temp=27,85 --samples 60 --seed 7`:
+
+| Range, temperature | Seeds of signoff run, pins | Referred to the source | Seed 7, pins | Referred to the source |
+|---|---|---|---|---|
+| low, 27 C | 0.85 mV | 1.21 mV | 0.91 mV | 1.31 mV |
+| low, 85 C | 0.99 mV | 1.40 mV | 1.06 mV | 1.51 mV |
+| high, 27 C | 0.74 mV | 0.98 mV | 0.80 mV | 1.06 mV |
+| high, 85 C | 0.87 mV | 1.15 mV | 0.94 mV | 1.24 mV |
+
+The pins hold 1.2 mV at both seeds. A third run at seed 41 (made for the convergence fix below, all 240 samples complete) gives 1.19 mV at the pins and 1.69 mV referred to the source in the low range at 85 C, so the pin figure sits at the edge of its aim at some seeds too. Referred to the source, the low range at 85 C misses 1.5 mV at seed 7 by 1 %, because the source sees the pin offset times 1 + 50/Rf + 50/300 (1.43 in the low range), the termination's share included. It stays open in signoff/pending after three recorded attempts. The first, 32 pair units with the termination, gave 1.56 mV at the seeds of signoff run on the schematic. The second is the circuit above, which gave 1.37 mV and 1.55 mV at the two seeds on the schematic before the core was drawn. The third, 48 pair units, was dropped on the schematic before the offset run, because S11 rose to -10.5 dB and the bandwidth fell to 9.8 GHz at ss_hot. The pair alone contributes 0.90 mV times 1.43, so at 40 units no choice in the other groups brings seed 7 well inside 1.5 mV.
 
 **One steering device drew one length error.** The kit draws its 3 nm length mismatch once per instance, whatever ng is, so one 150 um device of l = 0.4 um carried a 0.75 % current error on its own. The steering source of each side is now 11 instances of 15 um, and the steering group alone gives 0.29 mV (see the budget table).
 
