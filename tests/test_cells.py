@@ -28,16 +28,30 @@ def core_subcircuits():
     return names
 
 
-def test_core_cells_hold_kit_devices_only():
+def foreign(text):
+    """Each instance of a cell text that is a SPICE primitive or not a kit device, with the reason."""
     allowed = KIT_DEVICES | core_subcircuits()
+    found = []
+    for instance, model in instances(text):
+        if instance[0] not in "Xx":
+            found.append(f"{instance} is a SPICE primitive, which LVS refuses")
+        elif model not in allowed:
+            found.append(f"{instance} is a {model}, not a kit device")
+    return found
+
+
+def test_core_cells_hold_kit_devices_only():
     for name in CORE_FILES:
-        for instance, model in instances((ROOT / "cells" / name).read_text()):
-            assert instance[0] in "Xx", f"cells/{name}: {instance} is a SPICE primitive, which LVS refuses"
-            assert model in allowed, f"cells/{name}: {instance} is a {model}, not a kit device"
+        assert foreign((ROOT / "cells" / name).read_text()) == [], f"cells/{name}"
 
 
-def test_check_finds_a_wire_load(tmp_path):
+def test_check_finds_a_wire_load():
     text = (ROOT / "cells" / "gs_pair.spice").read_text()
     planted = text.replace(".ends gs_pair", "XCW inp gnd cparasitic c=15f\n.ends gs_pair")
-    models = [model for _, model in instances(planted)]
-    assert "cparasitic" in models and "cparasitic" not in KIT_DEVICES | core_subcircuits()
+    assert foreign(planted) == ["XCW is a cparasitic, not a kit device"]
+
+
+def test_check_finds_a_primitive():
+    text = (ROOT / "cells" / "gs_pair.spice").read_text()
+    planted = text.replace(".ends gs_pair", "CW inp gnd 15f\n.ends gs_pair")
+    assert foreign(planted) == ["CW is a SPICE primitive, which LVS refuses"]
