@@ -216,16 +216,19 @@ def parse_output(lines, benches, failures):
             failures.append(f"unread line of signoff sim: {line}")
             continue
         bench, crossing, extra, body = match.groups()
-        key = (bench, crossing, range_of(extra))
-        figures = {}
-        for piece in body.split(", "):
-            figure = FIGURE.match(piece.strip())
-            if not figure:
-                figures = None
-                break
-            figures[figure[1]] = piece.split("=", 1)[1]
-        runs[key] = figures if figures else body
+        runs[(bench, crossing, range_of(extra))] = figures_of(body) or body
     return runs
+
+
+def figures_of(body):
+    """{figure: text} of the figures on one run's line of signoff sim, or None if any piece is no figure."""
+    figures = {}
+    for piece in body.split(", "):
+        figure = FIGURE.match(piece.strip())
+        if not figure:
+            return None
+        figures[figure[1]] = piece.split("=", 1)[1]
+    return figures or None
 
 
 def read_values(group):
