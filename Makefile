@@ -8,7 +8,8 @@ BENCHES := sp noise offset cmloop modes tran
 CORNER ?= tt
 
 .PHONY: typical check test layout rules signoff pending arrays design bench plots probes \
-	layout-png crossings cmkick offset-groups input-capacitance rc-compare couplings
+	layout-png crossings cmkick offset-groups input-capacitance rc-compare couplings \
+	compression eye
 
 # whole circuit at the typical corner, with its table of results
 typical:
@@ -47,9 +48,12 @@ arrays:
 design:
 	$(PYTHON) tools/design.py --corners
 
-# datasheet plots from tt runs of the schematic
-plots:
-	$(SIGNOFF) sim signoff/gainstage.toml sp modes --corner tt --out build/plots
+# datasheet plots, from the extracted core at tt and ss_hot and the records of make compression and make eye
+# signoff sim exits non-zero where a run misses a row (the stretch rows at ss_hot), so make
+# goes on, and tools/plots.py fails on any run folder that is missing
+plots: layout
+	-$(SIGNOFF) sim signoff/gainstage.toml sp noise --corner tt,ss_hot --out build/plots/small_signal
+	-$(SIGNOFF) sim signoff/gainstage.toml modes --corner tt --out build/plots/modes
 	$(PYTHON) tools/plots.py
 
 probes:
@@ -67,6 +71,14 @@ crossings:
 # output common-mode ring-down at the locked corners, both ranges (build/cmkick/cmkick.md)
 cmkick:
 	$(PYTHON) tools/cmkick.py
+
+# model's compression sweeps at tt and the gain extremes, checked on the transistors (doc/compression.md)
+compression: layout
+	$(PYTHON) tools/model_runs.py compression
+
+# model's PRBS7 eyes, one pattern checked on the transistors (doc/eye.md)
+eye: layout
+	$(PYTHON) tools/model_runs.py eye
 
 # offset sigma of each device group alone, low range at 85 C
 offset-groups:

@@ -37,5 +37,15 @@ let source = 4 * 1.380649e-23 * 290 * 100
 let figure = 1 + inoise_spectrum^2 / source
 let nf_db = 10 * log10(figure)
 print nf_db
+
+* noise figure against frequency, for the datasheet
+* A one-point run leaves no integrated-noise plot, so this sweep's spectra are noise2.
+noise v(outp,outn) vsig dec 10 100meg 20g
+setplot noise2
+let figure_sweep = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100)
+let nf_sweep_db = 10 * log10(figure_sweep)
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt nf_sweep_db
 .endc
 .end

@@ -6,6 +6,7 @@
 .param vdd=2.5
 .param high_range=1
 .param vicm=1.4
+.param amplitude=10m
 .include ../cells/gainstage.spice
 
 * supply, bias and pins
@@ -15,9 +16,9 @@ vrange range 0 {high_range*vdd}
 vpd pd 0 0
 xdut inp inn outp outn iref range pd vcc 0 gainstage
 
-* 10 mV peak differential tone from 50 ohm per side at 1.4 V
+* tone of 10 mV peak differential by default, from 50 ohm per side at 1.4 V
 vcm cm 0 {vicm}
-vtone tone 0 dc 0 sin(0 10m 1g 1n)
+vtone tone 0 dc 0 sin(0 {amplitude} 1g 1n)
 esrcp srcp cm tone 0 0.5
 esrcn srcn cm tone 0 -0.5
 rsrcp srcp inp 50

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by reading and hand calculation. Their findings D1 to D10 are below, each with the fix that went into the plan and the test or run that covers it now. Three changes made while the first circuit was brought up (the neutralization capacitors, 80 tail units per side, Re in rppd without a segment in its switch branch) went through the same kind of review afterwards. Its findings are R1 to R3. A third review tried the first circuit as a new user would, outside CI, before the core was drawn. Its findings are F1 to F9, and F10 is our own from the drawn core.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by reading and hand calculation. Their findings D1 to D10 are below, each with the fix that went into the plan and the test or run that covers it now. Three changes made while the first circuit was brought up (the neutralization capacitors, 80 tail units per side, Re in rppd without a segment in its switch branch) went through the same kind of review afterwards. Its findings are R1 to R3. A third review tried the first circuit as a new user would, outside CI, before the core was drawn. Its findings are F1 to F9. F10 and F11 are our own from the drawn core, and F12 from the model.
 
 The state column names the run that shows it. "signoff run" is ``signoff run signoff/gainstage.toml`` at the five sign-off corners, the run that ``make check`` makes, in which the core is simulated from its capacitance-only extraction. The other blocks are schematics.
 
@@ -44,13 +44,13 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - takes a binding row to its limit
      - Rf, Rc and Re in rppd. The calculator sweeps the corners with the kit's sheet resistances and temperature coefficients.
      - sp s11 and s22 at every corner, both ranges
-     - Met, with less than the aimed margin: S11 -11.50 dB and S22 -10.33 dB worst in signoff run (see F3).
+     - Met, with less than the aimed margin: S11 -11.41 dB and S22 -10.12 dB worst in signoff run (see F3).
    * - D6
      - The unit counts that fix the offset add collector and substrate capacitance, and the bandwidth and S22 suffer.
      - risk to binding rows
      - Unit counts, Rc, termination and steering size chosen together.
      - sp bench and offset row on the same netlist at every corner
-     - Met, with the trade-off recorded in the design notes: bandwidth 8.90 GHz and S22 -10.33 dB worst in signoff run against 40 pair units.
+     - Met, with the trade-off recorded in the design notes: bandwidth 8.77 GHz and S22 -10.12 dB worst in signoff run against 40 pair units.
    * - D7
      - Estimated wire loads inside the drawn core are ideal elements to LVS, so the drawn core can never match.
      - a check fails
@@ -62,7 +62,7 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - a bench measures the wrong circuit
      - Emitter and Re wiring drawn wide and short, with the layout script printing its estimate.
      - one RC extraction of the core outside CI, sp at tt on both extractions (make rc-compare)
-     - Measured: on an RC extraction at tt S11 is about 2 dB worse than on the capacitance-only one and S21 0.4 dB to 0.7 dB higher, and at ss_hot S22 reaches -9.85 dB and k 0.954 (design notes). Open, listed in signoff/pending. The layout script estimates 0.19 ohm to 0.26 ohm from the unit emitters to Re, above the 0.1 ohm aimed at.
+     - Measured on the fourth drawing, whose row feeds, resistor heads and capacitor landings carry more cuts: on the RC extraction at ss_hot S11 is -10.61 dB, S22 -9.68 dB and k 1.61 (design notes). S22 still misses -10 dB there, and the RC extraction does not see the row lines themselves (F11). Open, listed in signoff/pending. The layout script estimates 0.24 ohm to 0.26 ohm from the unit emitters to Re, above the 0.1 ohm aimed at.
    * - D9
      - The specification's shunt-series equations belong to a transformer-fed stage and give about 5.5 dB for the resistor-loaded pair.
      - breaks a binding row
@@ -74,7 +74,7 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - risk to a binding row
      - The smallest Re switch that meets the gain, and cross-coupled neutralization capacitors.
      - sp k_min and delta_max, both ranges, every corner
-     - Met: k_min 1.10 and abs(Delta) 0.90 worst in signoff run. See R2 for the crossing where it is not.
+     - Met: k_min 1.093 and abs(Delta) 0.911 worst in signoff run. See R2 for the crossing where it is not.
    * - R1
      - With the NMOS alone as the Re switch branch, its on-resistance carried 60 % of the high-range Re conductance, and the high-range S21 came out at 10.7 dB and 14.1 dB at the two resistor-transistor crossings.
      - breaks a binding row at a required crossing
@@ -86,7 +86,7 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - risk to a binding row on the extracted core
      - The extracted outp-inn and outp-inp couplings printed by make couplings, and the capacitors rebalanced on the extraction (7.35 um, 1.09 times Ccb).
      - rollett_k on the extracted core, and at the crossings
-     - Met at the five corners (k_min 1.10). Open at the crossing fast_slowpass, where the MIM and HBT corners part and k is 0.888 (high range) and 0.994 (low range). Listed in signoff/pending.
+     - Met at the five corners (k_min 1.093). Open at the crossing fast_slowpass, where the MIM and HBT corners part and k is 0.872 (high range) and 0.984 (low range) on the fourth drawing. Listed in signoff/pending.
    * - R3
      - The 80 tail units put about 262 fF on each emitter, and in the review's reduced model the common-mode Rollett k falls below 1 from 5 GHz to 80 GHz, so the common mode is only conditionally stable.
      - risk, no row measures it
@@ -110,7 +110,7 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - takes a binding row to its limit
      - Rf switch in the middle of its branch, input termination and Rc of 220 ohm, the layout reworked for less wiring capacitance, the neutralization rebalanced.
      - s11 and s22 rows on the extraction
-     - Met, not closed: S11 -11.50 dB and S22 -10.33 dB worst in signoff run, against the aim of -11.5 dB. Three attempts are recorded, and both margins are listed in signoff/pending.
+     - Met, not closed: S11 -11.41 dB and S22 -10.12 dB worst in signoff run, against the aim of -11.5 dB. Three attempts are recorded, and both margins are listed in signoff/pending.
    * - F4
      - Common-mode conditional stability (R3) is not measured.
      - risk, no row measures it
@@ -127,8 +127,8 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - The output common mode follows the input's one for one, 49 mV above it, so an input at 1.45 V puts the output above 1.50 V, and at 1.35 V the tails fall below 0.4 V.
      - limits the input common-mode range
      - The datasheet states the input common-mode range over which every row holds.
-     - make crossings at ss_cold and ff_hot with the input common mode at 1.35 V and 1.45 V
-     - Measured: with the input at 1.45 V the output common mode is 1.510 V at ff_hot, and at 1.35 V the tails sit at 0.385 V at ss_cold. Both crossing misses are listed in signoff/pending. The input common-mode range is stated in the datasheet.
+     - make crossings at ss_cold and ff_hot with the input common mode at 1.35 V and 1.45 V, and the sp and modes benches at 1.37 V and 1.43 V at the same corners
+     - Measured: with the input at 1.45 V the output common mode is 1.510 V at ff_hot, and at 1.35 V the tails sit at 0.385 V at ss_cold. Both crossing misses are listed in signoff/pending. From 1.37 V to 1.43 V every sp and modes row holds (output 1.423 V to 1.490 V, tails at least 0.405 V), and the datasheet states that range.
    * - F7
      - The startup row averaged the same window as output_cm, and start-up in the low range, a range change in power-down and release in the high range were never run.
      - a row measures nothing of its own
@@ -150,8 +150,20 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
    * - F10
      - The collector lines of the drawn array carry up to 2 mA per um of Metal1, against the 1 mA/um of the kit's tech LEF.
      - a reliability limit that no check measures
-     - None yet: wider lines add about 8 fF to each output, which S22 at ss_hot can't take.
-     - none, signoff does not check electromigration
-     - Open: listed in signoff/pending.
+     - Fourth drawing: each row takes Rc's share from the right and the steering current from the left, and each segment of the line is as wide as the larger of the two at 1 mA/um (0.32 um to 1.4 um), for about 2.5 fF per output and 0.07 dB of S22 at ss_hot.
+     - the layout script's widths against the steering currents of signoff run; signoff does not check electromigration
+     - Met by construction at 1 mA/um for the current split estimated by hand (design notes). No extraction or check confirms it.
+   * - F11
+     - Magic's RC extraction puts every npn13G2 terminal of the array on its port node, so the 15.9 ohm base lines and 14.7 ohm collector lines of each row are in neither extraction. A hand ladder of those lines put the second drawing at 6.6 GHz of bandwidth and S11 of -9.5 dB at ss_hot.
+     - a bench measures the wrong circuit
+     - Third drawing: wider via stacks from each row to its spine, every collector row tapped on the left, four cuts a level at each resistor head. Straps over the rows cost 26 fF to 46 fF per side and were dropped.
+     - make rc-compare, the RC extraction at ss_hot, and the hand ladder (design notes)
+     - Open: the hand ladder gives 8.3 GHz and -11.2 dB at ss_hot, an estimate only. Listed in signoff/pending with the RC figures.
+   * - F12
+     - A plain tanh limit fits the block's DC transfer with a gain 28 % off its small-signal value and 4.8 % rms error, because the block is linear to about 0.2 V in and then limits sharply.
+     - the model's records would be wrong
+     - A tanh whose knee is sharpened by a fitted exponent, fitted up to the output's peak, and the output common mode made to follow the input's with a fitted slope.
+     - model bench at every corner (fit residual), make compression (model against transistors at three amplitudes)
+     - Met to the 1 dB point: 0.3 % rms fit error, and the model within 0.12 dB of the transistors at tt at 50 mV and 250 mV. At 800 mV it reads 0.8 dB to 1.4 dB low (doc/compression.md), which the datasheet states.
 
 Other cases that the second review worked through held: the neutralization at the locked corners (MIM and HBT corners move together there), the MIM's own mismatch (about 0.1 fF) and bottom-plate capacitance (about 2 fF), the tail headroom at ss_cold, the reference loop's phase margin (56 degrees at ff_cold, more elsewhere) and the noise of the NMOS switch in .noise (about 4kTR, no negative noise).

@@ -39,13 +39,14 @@ ROWS = len(PAIR_ROWS) + 2
 CENTRE_X = (COLUMNS - 1) * PITCH_X / 2
 BAND = (-0.925, -0.785, 0.925, 0.77)        # the PCell's emitter Metal2, about the unit's centre
 # Each row's base and collector lines widen the PCell's bars on Metal1, from the row's centre line.
-# The collector line widens towards Rc on the right with the current it carries, at 2 mA/um up to 1 um.
-# That is the tech LEF's density for Metal2 to Metal5 and twice its Metal1 figure: at 1 mA/um the lines
-# would add some 8 fF to each collector.
+# A collector row takes Rc's share of its current from the right and the steering current from the
+# left, where the output port is, so the line is narrowest where the two meet. Its width follows the
+# worst of both over the corners at the tech LEF's 1 mA/um for Metal1.
 BASE_LINE = (-1.42, -1.03)      # 0.24 um below the emitters' Metal2 for M2.e
-COLLECTOR_LINE = (1.01, 2.01)
-COLLECTOR_DENSITY = 2.0         # mA/um
+COLLECTOR_BOTTOM = 1.01
+COLLECTOR_DENSITY = 1.0         # mA/um
 UNIT_CURRENT = 0.2              # mA
+STEERING_SHARE = (0.6, 1.12)    # mA a row from the left: a quarter of 2.4 mA (ff_cold) to 4.5 mA (ss_cold)
 LINE_END = 1.6                  # left end of the lines on Metal1, clear of the dummy column's bars
 EMITTER_BAND = 0.4              # half height of the Metal5 that joins a row's emitters
 EMITTER_SHIELD = 0.1            # half height of the Metal1 that joins them as well
@@ -64,13 +65,18 @@ DUMMY_STRAP = 0.3               # half width of the Metal1 that grounds each dum
 
 # Spines on Metal4 over the left dummy column, which the row lines reach on Metal2. Each collector spine
 # runs beside the other side's base spine, not its own. The collectors take their current from Rc on
-# the right, so their left spines carry signal only and reach just the rows next to the feedback taps.
+# the right and give their signal to the load and the feedback on the left, so every row has a left tap.
 SPINES = {"outp": (LINE_END + 1.0, LINE_END + 2.0), "inn": (LINE_END - 2.0, LINE_END - 1.0),
           "inp": (LINE_END - 5.0, LINE_END - 4.0), "outn": (LINE_END - 8.0, LINE_END - 7.0)}
 RIGHT_END = (COLUMNS - 1) * PITCH_X - LINE_END
 # The collector spines keep their Metal2 clear of the right dummy column's emitters.
 RIGHT_SPINES = {"outn": (RIGHT_END + 2.9, RIGHT_END + 4.9), "outp": (RIGHT_END + 7.4, RIGHT_END + 9.4)}
-LEFT_TAP = 0.5                  # height of a collector line's left end, which carries no direct current
+# The via stacks at the spines reach 1 um past each side of the spine, a third of the way to the next one,
+# except towards the feedback column. Within the spine's own width they held two cuts a level, 14 ohm on
+# each row's feed, which is more than a whole base line adds.
+SPINE_REACH = 1.0
+FEED_LENGTH = 3.0               # Metal1 to Metal2 cuts at the left end of a line that runs on to its spine
+LEFT_TAP = 1.2                  # height of a collector line's left end, for the steering share
 
 # Bottom block: Re, the Re switch and the emitter buses
 CORE_BOTTOM = -37.0
@@ -102,7 +108,7 @@ LEFT_TIES = [(COLUMN_X - 7.5, COLUMN_X - 6.5), (COLUMN_X + 6.5, COLUMN_X + 7.5)]
 TIE_ROWS = (1.5, 61.0)
 BLOCK_GROUND = (TIE_ROWS[0] + 0.1, TIE_ROWS[0] + 0.9)   # Metal1 from the column's ties to the ring
 RS_Y = {"B": 11.2, "A": 31.65}  # bottom of each branch's lower Rs
-RS_TRACKS = {"inn": (9.85, 10.65), "outn": (27.3, 28.1), "inp": (30.3, 31.1), "outp": (47.5, 48.0)}
+RS_TRACKS = {"inn": (9.85, 10.65), "outn": (27.3, 28.1), "inp": (30.3, 31.1), "outp": (47.1, 48.0)}
 RF_Y = 51.1                     # Rf upside down: the collectors below, sharing outp's track with the A branch
 RF_TRACKS = {"outp": RS_TRACKS["outp"], "outn": (49.7, 50.5), "inp": (54.1, 54.9), "inn": (56.2, 57.0)}
 RT_Y = RF_TRACKS["inn"][1] + 0.8
@@ -110,12 +116,18 @@ RT_Y = RF_TRACKS["inn"][1] + 0.8
 CN_Y = RT_Y + RT_L + 2.8
 CN_X = {"A": BLOCK_RIGHT - 0.6 - CN_SIDE, "B": BLOCK_RIGHT - 0.6 - CN_SIDE - (CN_SIDE + 1.2 + 1.5)}
 CN_TAB = 1.64                   # TopMetal1 from each top plate down to its track
+CN_LANDING = 2.4                # Metal3 under each tab, up from its track, for three TopVia1 cuts
 # Offsets within each branch, from the bottom of its lower Rs
 RS_UPPER = 14.4
 RF_SWITCH_DY = 4.4
 SWITCH_PLATES = {"low": (1.4, 2.6), "high": (10.3, 13.1)}
 SEL_TRACK = (3.7, 4.3)
 RF_STUB = 0.8                   # Metal1 widened for the lower node's Via1 at the foot of each strip
+# A resistor head's Metal1 is extended towards its track for a second row of Via1. With one Via1 and two
+# Via2 cuts, each head of the 1 um Rf, Rt and Rs units carried 13.5 ohm, which the RC extraction showed
+# costing S11 and the Rollett k at ss_hot.
+HEAD_REACH = 0.45
+STRAP_INSET = 0.05              # of the Metal2 strap, from each side of the head
 SEL_RISER = (LEFT_TIES[0][0] - 1.4, LEFT_TIES[0][0] - 0.8)
 
 # Collector loads turned on their side, right of the collector spines, from the bottom of the lowest unit
@@ -166,7 +178,8 @@ class Core:
         self.taps = defaultdict(list)       # net: y spans where its spine is reached
         self.right_taps = defaultdict(list)
         self.collector_rows = defaultdict(list)
-        self.stretches = {}
+        self.ports = {}                     # net: height of its label on the left spine
+        self.feeds = defaultdict(list)      # (end, net): (cut tag, Metal2 run, height) of each row's feed
 
     def variant(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -340,12 +353,14 @@ def draw_pair(core):
         core.rect("M1", LINE_END, low, last + 0.975, high, base)
         to_spine(core, base, low, high)
         for x1, x2, width in collector_segments():
-            core.rect("M1", x1, y + COLLECTOR_LINE[0], x2, y + COLLECTOR_LINE[0] + width, collector)
-        low, high = y + COLLECTOR_LINE[0], y + COLLECTOR_LINE[1]
+            core.rect("M1", x1, y + COLLECTOR_BOTTOM, x2, y + COLLECTOR_BOTTOM + width, collector)
+        low, high = y + COLLECTOR_BOTTOM, y + COLLECTOR_BOTTOM + width
         spine = RIGHT_SPINES[collector]
-        core.vias("M1", "M2", (RIGHT_END - 1.5, low, RIGHT_END, high))
+        tag = ("right", collector, y)
+        core.vias("M1", "M2", (RIGHT_END - 1.5, low, RIGHT_END, high), tag=tag)
         core.rect("M2", RIGHT_END - 1.5, low, spine[1], high, collector)
-        core.vias("M2", "M4", (spine[0], low, spine[1], high))
+        core.vias("M2", "M4", (spine[0], low, spine[1], high), tag=tag)
+        core.feeds["right", collector].append((tag, (spine[0] + spine[1]) / 2 - (RIGHT_END - 0.75), high - low))
         core.right_taps[collector].append((low, high))
         core.collector_rows[collector].append(y)
 
@@ -368,22 +383,33 @@ def draw_pair(core):
 
 
 def collector_segments():
-    """Each stretch of a collector line, wide enough for the units between the line's left end and it."""
+    """Each stretch of a collector line, wide enough for the current that passes it from either end."""
     for column in range(1, COLUMNS - 1):
         x1 = column_x(column) - 0.925 if column == 1 else column_x(column)
         x2 = column_x(column + 1) if column < COLUMNS - 2 else RIGHT_END
-        yield x1, x2, max(UNIT_CURRENT * column / COLLECTOR_DENSITY, 0.24)
+        current = max(abs(share - UNIT_CURRENT * column) for share in STEERING_SHARE)
+        yield x1, x2, max(math.ceil(round(current / COLLECTOR_DENSITY, 6) * 100) / 100, 0.24)
+
+
+def spine_pad(net):
+    """The span of a spine's via stacks; outn's stays clear of the feedback column."""
+    x1, x2 = SPINES[net]
+    return x1 - (SPINE_REACH if net != "outn" else 0.0), x2 + SPINE_REACH
 
 
 def to_spine(core, net, low, high):
     """From a row line's left end to its spine: straight up where the line runs under it, else on Metal2."""
-    spine = SPINES[net]
+    spine, pad = SPINES[net], spine_pad(net)
+    tag = ("left", net, low)
     if spine[0] >= LINE_END + 1.0:
-        core.vias("M1", "M4", (spine[0], low, spine[1], high))
+        core.vias("M1", "M4", (pad[0], low, pad[1], high), tag=tag)
+        run = 0.0
     else:
-        core.vias("M1", "M2", (LINE_END, low, LINE_END + 1.0, high))
-        core.rect("M2", spine[0], low, LINE_END + 1.0, high, net)
-        core.vias("M2", "M4", (spine[0], low, spine[1], high))
+        core.vias("M1", "M2", (LINE_END, low, LINE_END + FEED_LENGTH, high), tag=tag)
+        core.rect("M2", pad[0], low, LINE_END + FEED_LENGTH, high, net)
+        core.vias("M2", "M4", (pad[0], low, pad[1], high), tag=tag)
+        run = LINE_END + FEED_LENGTH / 2 - (spine[0] + spine[1]) / 2
+    core.feeds["left", net].append((tag, run, high - low))
     core.taps[net].append((low, high))
 
 
@@ -435,37 +461,40 @@ def draw_strips(core):
 
 
 def draw_left_taps(core):
-    """Each of the feedback column's collector taps joined to the nearest row of its side on the left.
+    """Every collector row joined to its left spine, on which the feedback column's taps already sit.
 
-    The collectors take their current from the right, so each tap needs only the stretch of left spine
-    between it and its row.
+    The load, Rf and the neutralization take the collectors' signal on the left. Through a single tapped row
+    the other rows would reach them over that row's whole line and the right spine, some 30 ohm.
     """
     for net in ("outp", "outn"):
-        stretches = []
-        for low, high in core.taps[net]:
-            row = min(core.collector_rows[net], key=lambda y: abs(y + COLLECTOR_LINE[0] - (low + high) / 2))
-            line = (row + COLLECTOR_LINE[0], row + COLLECTOR_LINE[0] + LEFT_TAP)
-            stretches.append((min(low, line[0]), max(high, line[1]), row))
-        for row in sorted({row for _, _, row in stretches}):
-            line = (row + COLLECTOR_LINE[0], row + COLLECTOR_LINE[0] + LEFT_TAP)
+        # the port stays between the neutralization lead and its nearest row
+        low, high = core.taps[net][-1]
+        row = min(core.collector_rows[net], key=lambda y: abs(y + COLLECTOR_BOTTOM - (low + high) / 2))
+        core.ports[net] = (min(low, row + COLLECTOR_BOTTOM) + max(high, row + COLLECTOR_BOTTOM + LEFT_TAP)) / 2
+
+        for row in core.collector_rows[net]:
+            line = (row + COLLECTOR_BOTTOM, row + COLLECTOR_BOTTOM + LEFT_TAP)
             core.rect("M1", LINE_END, line[0], column_x(1), line[1], net)
             to_spine(core, net, *line)
-        core.stretches[net] = [(low, high) for low, high, _ in stretches]
+
+            # a stack that ends closer to its own net's feedback track than M3.e allows is joined to it
+            pad = spine_pad(net)
+            for track in (RS_TRACKS[net], RF_TRACKS[net]):
+                if 0 < line[0] - track[1] < 0.24:
+                    core.rect("M3", pad[0], track[1], pad[1], line[1], net)
+                if 0 < track[0] - line[1] < 0.24:
+                    core.rect("M3", pad[0], line[0], pad[1], track[0], net)
 
 
 def draw_spines(core):
     for net, (x1, x2) in SPINES.items():
-        if net in ("inp", "inn"):
-            spans = [(min(y1 for y1, _ in core.taps[net]), max(y2 for _, y2 in core.taps[net]))]
-        else:
-            spans = core.stretches[net]
-        for low, high in spans:
-            core.rect("M4", x1, low, x2, high, net)
+        low = min(y1 for y1, _ in core.taps[net])
+        high = max(y2 for _, y2 in core.taps[net])
+        core.rect("M4", x1, low, x2, high, net)
         # The collector ports sit beside the feedback column's taps, not at Rc: from there the collector lines'
         # resistance would lie between the load and the feedback, which an RC extraction showed taking Rollett k
         # below 1 from 17 GHz.
-        low, high = spans[-1]
-        core.label("M4", net, (x1 + x2) / 2, (low + high) / 2)
+        core.label("M4", net, (x1 + x2) / 2, core.ports.get(net, (low + high) / 2))
     for net, (x1, x2) in RIGHT_SPINES.items():
         low = min(y1 for y1, _ in core.right_taps[net])
         high = max(y2 for _, y2 in core.right_taps[net])
@@ -655,17 +684,19 @@ def tie_dummy(core, unit, tie):
 
 def strap_to_track(core, head, track, net, upward):
     """Metal2 from a resistor head to a Metal3 track."""
-    x1, x2 = head[0] + 0.1, head[2] - 0.1
-    core.vias("M1", "M2", head, (x1, head[1], x2, head[3]))
-    core.rect("M2", x1, head[1] if upward else track[0], x2, track[1] if upward else head[3], net)
+    x1, x2 = head[0] + STRAP_INSET, head[2] - STRAP_INSET
+    pad = (head[0], head[1] - (0.0 if upward else HEAD_REACH), head[2], head[3] + (HEAD_REACH if upward else 0.0))
+    core.rect("M1", *pad, net=net)
+    core.vias("M1", "M2", pad, (x1, pad[1], x2, pad[3]))
+    core.rect("M2", x1, pad[1] if upward else track[0], x2, track[1] if upward else pad[3], net)
     core.vias("M2", "M3", (x1, track[0], x2, track[1]))
 
 
 def track(core, net, y, x1):
     """A Metal3 track from x1 to its spine."""
-    spine = SPINES[net]
-    core.rect("M3", x1, y[0], spine[1], y[1], net)
-    core.vias("M3", "M4", (spine[0], y[0], spine[1], y[1]))
+    pad = spine_pad(net)
+    core.rect("M3", x1, y[0], pad[1], y[1], net)
+    core.vias("M3", "M4", (pad[0], y[0], pad[1], y[1]))
     core.taps[net].append(y)
 
 
@@ -790,8 +821,9 @@ def draw_neutralization(core):
         middle = (track_y[0] + track_y[1]) / 2
         tab = (tab_x, middle - 0.82, tab_x + CN_TAB, y + 1.0)
         core.rect("TM1", *tab, net=top_net)
-        core.vias("M3", "TM1", (tab_x, track_y[0], tab_x + CN_TAB, track_y[1]), tab)
-        core.rect("M3", tab_x, track_y[0], tab_x + CN_TAB, track_y[1], top_net)
+        landing = (tab_x, track_y[0], tab_x + CN_TAB, track_y[0] + CN_LANDING)
+        core.rect("M3", *landing, net=top_net)
+        core.vias("M3", "TM1", landing, tab)
 
         # bottom plate to the collector's left spine: CN1 straight on Metal5, CN2 below CN1 on Metal4
         spine = SPINES[bottom_net]
@@ -1006,6 +1038,48 @@ def line_estimate(sheet):
     return {"base": base, "collector": collector}
 
 
+def feed_estimate(core, sheet, cut, end, net):
+    """Ohms of each row's feed at one end: its cuts, level by level, and its Metal2 run."""
+    values = []
+    for tag, run, height in core.feeds[end, net]:
+        levels = [level for level in METALS[:-1] if core.cuts(tag, level)]
+        values.append(sum(cut[level] / core.cuts(tag, level) for level in levels) + sheet["Metal2"] * run / height)
+    return values
+
+
+def seen_from_left(sheet, net):
+    """Ohms of one row's Metal1 as its units see it together from the left feed.
+
+    Each piece counts with the square of the share of the row's current that it carries.
+    """
+    units = COLUMNS - 2
+    feed = LINE_END + FEED_LENGTH
+    if net in ("inp", "inn"):
+        height = BASE_LINE[1] - BASE_LINE[0]
+        pieces = [(column_x(1) - feed, height, 1.0)]
+        pieces += [(PITCH_X, height, (units - k) / units) for k in range(1, units)]
+    else:
+        pieces = [(column_x(1) - feed, LEFT_TAP, 1.0)]
+        pieces += [(x2 - x1, width, (units - k) / units) for k, (x1, x2, width) in enumerate(collector_segments(), 1)]
+    return sum(sheet["Metal1"] * length / height * share ** 2 for length, height, share in pieces)
+
+
+def row_estimates(core, sheet, cut):
+    """Feeds of each side's rows, and the ohms that the side's units see together from its left spine."""
+    results = {}
+    for net in ("inp", "inn", "outp", "outn"):
+        left = feed_estimate(core, sheet, cut, "left", net)
+        rows = [value + seen_from_left(sheet, net) for value in left]
+        results[net] = {"left": left, "right": feed_estimate(core, sheet, cut, "right", net),
+                        "together": 1.0 / sum(1.0 / value for value in rows)}
+    return results
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return f"{low:.1f}" if high - low < 0.05 else f"{low:.1f} to {high:.1f}"
+
+
 def net_capacitance(core, area, fringe, net):
     total, parts = 0.0, {}
     for (name, layer), boxes in core.drawn.items():
@@ -1032,7 +1106,12 @@ def print_estimates(core, re_span):
               f"strips {mohm['strips']}, bus {mohm['bus']}, cuts at Re {mohm['at_re']}), "
               f"to the port {mohm['to_port']} mohm")
     lines = line_estimate(sheet)
-    print(f"row lines end to end: base {lines['base']:.1f} ohm, collector {lines['collector']:.1f} ohm")
+    print(f"row lines end to end on Metal1: base {lines['base']:.1f} ohm, collector {lines['collector']:.1f} ohm")
+    for net, values in row_estimates(core, sheet, cut).items():
+        right = f" and {span(values['right'])} ohm from its right end to Rc's spine" if values["right"] else ""
+        units = "bases" if net in ("inp", "inn") else "collectors"
+        print(f"{net}: {span(values['left'])} ohm from each row's left end to the spine{right}, "
+              f"{values['together']:.2f} ohm from the spine to its {units} together")
     for net in ("inp", "inn", "outp", "outn"):
         total, parts = net_capacitance(core, area, fringe, net)
         shown = ", ".join(f"{layer} {value:.1f}" for layer, value in sorted(parts.items()))

@@ -428,8 +428,9 @@ def document(commands, netlists, layouts, minutes, tables, misses, stretch_misse
             *corner_table(),
             "",
             "Each bench runs once at each crossing, in both ranges where its deck has a range parameter. The "
-            "offset bench is left out, because it is a mismatch run at the typical corner, and so is the model, "
-            "which is not built yet. The modes bench steps through both ranges itself, and the block benches "
+            "offset bench is left out, because it is a mismatch run at the typical corner, and so are the model "
+            "bench, which fits the model to the circuit rather than testing the circuit, and the long runs "
+            "that are recorded on their own (prbs, cmkick). The modes bench steps through both ranges itself, and the block benches "
             "have no range pin.",
             "",
             "## Runs",

@@ -205,15 +205,20 @@ def bandwidth(freq, gain_db):
     return None
 
 
-def check_sweep(freq):
-    if freq[0] > F_START * (1 + REL_TOL):
-        raise SparamError(f"the sweep starts at {freq[0] / 1e6:g} MHz, above 100 MHz")
-    if freq[-1] < F_STOP * (1 - REL_TOL):
-        raise SparamError(f"the sweep stops at {freq[-1] / 1e9:g} GHz, below 30 GHz")
-    reference = np.flatnonzero(np.abs(freq - F_REFERENCE) <= F_REFERENCE * REL_TOL)
-    if not reference.size:
-        raise SparamError("the sweep has no point at 1 GHz")
-    return reference[0]
+def frequency_text(freq):
+    return f"{freq / 1e9:g} GHz" if freq >= 1e9 else f"{freq / 1e6:g} MHz"
+
+
+def check_sweep(freq, start=F_START, stop=F_STOP, reference=F_REFERENCE):
+    """Index of the reference point of a sweep that covers start to stop."""
+    if freq[0] > start * (1 + REL_TOL):
+        raise SparamError(f"the sweep starts at {frequency_text(freq[0])}, above {frequency_text(start)}")
+    if freq[-1] < stop * (1 - REL_TOL):
+        raise SparamError(f"the sweep stops at {frequency_text(freq[-1])}, below {frequency_text(stop)}")
+    found = np.flatnonzero(np.abs(freq - reference) <= reference * REL_TOL)
+    if not found.size:
+        raise SparamError(f"the sweep has no point at {frequency_text(reference)}")
+    return found[0]
 
 
 def figures(freq, s):

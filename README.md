@@ -2,7 +2,7 @@
 
 A DC-coupled differential gain block for IHP SG13G2, matched to 50 ohm per side at both ports, with two switched gain ranges (12.5 dB and 6.5 dB at 1 GHz). It sits between the transimpedance front end and the equalizer of a 10 Gb/s optical receiver. The core is an npn13G2 pair with shunt-series feedback: Re between the emitters, Rf from each collector to its own base, resistor loads, a 300 ohm termination per side between the inputs, and a cross-coupled capacitor from each collector to the opposite base that cancels the pair's Miller charge. A per-side HBT mirror sets each emitter current, a common-mode loop steers current into the collectors to hold the output 50 mV above the input common mode, and 3.3 V MOS switches change Re and Rf together for the two ranges.
 
-The circuit is hand-written SPICE on the kit's devices, one block a file under `cells/`. The core (gs_core, 114.5 um by 107.6 um, 12316 um2) is drawn by `layout/gs_core.py` from the kit's PCells, and every row of the whole circuit simulates its extraction. The real-number model is not built yet (see `signoff/pending`). The block has no clocked logic, because the range and pd pins are static and buffered by 3.3 V inverters inside the analog cells, so there is no logic bench or digital flow.
+The circuit is hand-written SPICE on the kit's devices, one block a file under `cells/`. The core (gs_core, 114.5 um by 107.6 um, 12316 um2) is drawn by `layout/gs_core.py` from the kit's PCells, and every row of the whole circuit simulates its extraction. A real-number SystemVerilog model (`model/gainstage.sv`) takes its parameters from the circuit at each corner and runs the long records. The block has no clocked logic, because the range and pd pins are static and buffered by 3.3 V inverters inside the analog cells, so there is no logic bench, reset test or OpenROAD flow.
 
 ## Block diagram
 
@@ -39,17 +39,17 @@ The circuit is hand-written SPICE on the kit's devices, one block a file under `
 
 ## Results
 
-Each row of the specification at the typical corner (tt: 2.5 V, 27 C, typical devices) and its worst case over the five sign-off corners, from `signoff run signoff/gainstage.toml` (the run that `make check` makes). Every figure comes from the whole circuit with the drawn core simulated from its capacitance-only extraction, and gs_tail and gs_cmfb as schematics with the wire-load estimates between the blocks. signoff's own table labels these rows "met on the schematic", while the netlists it simulated (build/signoff/gainstage/netlists) hold gs_core as extracted by Magic. The core alone passes DRC and LVS, and the high-range S21 with the extracted core (the core configuration's one row) is 11.75 dB to 13.16 dB, in `signoff run signoff/core.toml`. The core's area is 12316 um2 (gs_core.area_um2).
+Each row of the specification at the typical corner (tt: 2.5 V, 27 C, typical devices) and its worst case over the five sign-off corners, from `signoff run signoff/gainstage.toml` (the run that `make check` makes). Every figure comes from the whole circuit with the drawn core simulated from its capacitance-only extraction, and gs_tail and gs_cmfb as schematics with the wire-load estimates between the blocks. signoff's own table labels these rows "met on the schematic", while the netlists it simulated (build/signoff/gainstage/netlists) hold gs_core as extracted by Magic. The core alone passes DRC and LVS, and the high-range S21 with the extracted core (the core configuration's one row) is 11.75 dB to 13.16 dB, in `signoff run signoff/core.toml`. The core's area is 12316 um2 (gs_core.area_um2). The model's row compares the model, fitted by its bench on the same netlists at the same corner, with the transistors' Sdd21.
 
 | Row | Limit | tt | Worst over corners | Where |
 |---|---|---|---|---|
 | S21 at 1 GHz, high range | 11 to 14 dB | 12.64 dB | 11.75 dB | ss_hot high_range=1 |
 | S21 at 1 GHz, low range | 5 to 8 dB | 6.426 dB | 6.039 dB | ff_hot high_range=0 |
-| -3 dB bandwidth, high range | at least 8 GHz | 10.83 GHz | 8.904 GHz | ss_hot high_range=1 |
-| worst S11, 100 MHz to 5 GHz, both ranges | at most -10 dB | -16.61 to -15.91 dB | -11.5 dB | ss_hot high_range=1 |
-| worst S22, 100 MHz to 5 GHz, both ranges | at most -10 dB | -12.59 to -12.42 dB | -10.33 dB | ss_hot high_range=1 |
-| least Rollett k, 100 MHz to 30 GHz, both ranges | at least 1 | 1.2 to 1.259 | 1.104 | ss_cold high_range=0 |
-| greatest abs(Delta), 100 MHz to 30 GHz, both ranges | at most 1 | 0.8514 to 0.8624 | 0.9021 | ss_cold high_range=0 |
+| -3 dB bandwidth, high range | at least 8 GHz | 10.68 GHz | 8.775 GHz | ss_hot high_range=1 |
+| worst S11, 100 MHz to 5 GHz, both ranges | at most -10 dB | -16.55 to -15.86 dB | -11.41 dB | ss_hot high_range=1 |
+| worst S22, 100 MHz to 5 GHz, both ranges | at most -10 dB | -12.33 to -12.21 dB | -10.12 dB | ss_hot high_range=1 |
+| least Rollett k, 100 MHz to 30 GHz, both ranges | at least 1 | 1.189 to 1.244 | 1.093 | ss_cold high_range=0 |
+| greatest abs(Delta), 100 MHz to 30 GHz, both ranges | at most 1 | 0.8628 to 0.8729 | 0.9106 | ss_cold high_range=0 |
 | noise figure at 1 GHz, high range | at most 7 dB | 2.731 dB | 3.34 dB | ss_hot high_range=1 |
 | input offset sigma at the pins, no trim, 60 samples | at most 1.5 mV | 0.74 to 0.99 mV (both ranges, 27 C and 85 C) | tt only | low range, 85 C |
 | common-mode loop phase margin, both ranges | at least 60 deg | 79.88 to 83.24 deg | 79.55 deg | ff_cold high_range=1 |
@@ -59,11 +59,11 @@ Each row of the specification at the typical corner (tt: 2.5 V, 27 C, typical de
 | greatest npn13G2 collector-emitter, powered down | at most 1.5 V | 1.259 V | 1.316 V | ss_cold |
 | output common mode 300 ns after each start-up | 1.40 V to 1.50 V | 1.454 to 1.459 V | 1.46 V | ff_hot |
 | transient gain, 1 GHz tone, high range | 11 to 14 dB | 12.64 dB | 11.75 dB | ss_hot |
-| model against transistors, S21 at 1 GHz | within 0.5 dB | not built | | |
+| model against transistors, S21 at 1 GHz, both ranges | at most 0.5 dB | 0.0014 to 0.0064 dB | 0.0067 dB | ss_hot high_range=1 |
 | noise figure, stretch | at most 5 dB | 2.731 dB | 3.34 dB | ss_hot high_range=1 |
-| bandwidth, stretch | at least 12 GHz | 10.83 GHz | 8.904 GHz (missed) | ss_hot high_range=1 |
+| bandwidth, stretch | at least 12 GHz | 10.68 GHz | 8.775 GHz (missed) | ss_hot high_range=1 |
 
-The offset is simulated at tt only, at 27 C and 85 C in both ranges, as the specification sets it. Referred to the source's voltage instead of the pins it is 0.98 mV to 1.40 mV at signoff run's seeds (low range, 85 C, the largest). At seed 7 the low range at 85 C reaches 1.51 mV referred to the source (1.06 mV at the pins), which stays open in `signoff/pending`, as do the margins of S11 and S22 against the aim of -11.5 dB, the Rollett k at one crossing of the specification's ranges and the current density of the collector lines (see the design notes). Curves of the S-parameters and of the modes run are in `doc/datasheet.md`.
+The offset is simulated at tt only, at 27 C and 85 C in both ranges, as the specification sets it. Referred to the source's voltage instead of the pins it is 0.98 mV to 1.40 mV at signoff run's seeds (low range, 85 C, the largest). At seed 7 the low range at 85 C reaches 1.51 mV referred to the source (1.06 mV at the pins), which stays open in `signoff/pending`, as do the margins of S11 and S22 against the aim of -11.5 dB, S22 at ss_hot on an RC extraction of the core (-9.68 dB), the Rollett k at one crossing of the specification's ranges and the output common mode with the input at 1.45 V (see the design notes). The datasheet (`doc/datasheet.md`) gives the curves, the large-signal records of the model and the model's ports and parameters.
 
 ## Commands
 
@@ -75,13 +75,13 @@ The tests run pytest, draw the core and run the own rule checks on it, then `sig
 
     make check
 
-`make bench BENCH=sp CORNER=ss_hot` runs one bench at one corner while designing, `make design` prints the design calculator's sizing and its corner sweep, and `make plots` redraws the datasheet's plots. `make layout` draws the core into build/gds/gs_core.gds, `make rules` checks it for LU.b and the wide-metal spacing, `make layout-png` redraws doc/gs_core.png and `make couplings` prints the extracted capacitance of the core's ports.
+`make bench BENCH=sp CORNER=ss_hot` runs one bench at one corner while designing, `make design` prints the design calculator's sizing and its corner sweep, and `make plots` redraws the datasheet's plots (after `make compression` and `make eye`, whose records it draws). `make layout` draws the core into build/gds/gs_core.gds, `make rules` checks it for LU.b and the wide-metal spacing, `make layout-png` redraws doc/gs_core.png and `make couplings` prints the extracted capacitance of the core's ports.
 
-Longer runs stay outside CI, and their results are recorded in doc/: `make crossings` (every bench at the crossings of the specification's ranges, doc/crossings.md), `make cmkick` (the common-mode kick at every corner), `make offset-groups` (the offset budget by device group), `make input-capacitance` (the input capacitance by device group) and `make rc-compare` (the sp bench at tt on the capacitance-only and on an RC extraction).
+Longer runs stay outside CI, and their results are recorded in doc/: `make crossings` (every bench at the crossings of the specification's ranges, doc/crossings.md), `make cmkick` (the common-mode kick at every corner), `make offset-groups` (the offset budget by device group), `make input-capacitance` (the input capacitance by device group) `make rc-compare` (the sp bench at tt on the capacitance-only and on an RC extraction), `make compression` (the model's 1 dB compression at tt and the gain extremes, checked on the transistors at three amplitudes, doc/compression.md) and `make eye` (the model's PRBS7 eyes at 10 Gb/s, one pattern checked on the transistors, doc/eye.md).
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and is not a package of this repository. It runs the benches under `benches/` at the corners and with the mismatch samples of the specification's locked limits, and holds each figure to them. signoff/gainstage.toml holds every row of the whole circuit, and signoff/core.toml holds the drawn core alone (DRC, LVS, extraction and the high-range S21 with the extracted core). The last line of each run is the verdict, and only `SIGNOFF PASS` is signed off. Items that are unmet or not built yet stand in `signoff/pending`, and a run whose failures are all listed there ends in `SIGNOFF OPEN`. Besides signoff the flow uses ngspice, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest (matplotlib for the plots only).
+The project needs the `signoff` command, which is installed on the design machines and is not a package of this repository. It runs the benches under `benches/` at the corners and with the mismatch samples of the specification's locked limits, and holds each figure to them. signoff/gainstage.toml holds every row of the whole circuit, and signoff/core.toml holds the drawn core alone (DRC, LVS, extraction and the high-range S21 with the extracted core). The last line of each run is the verdict, and only `SIGNOFF PASS` is signed off. Items that are unmet or not built yet stand in `signoff/pending`, and a run whose failures are all listed there ends in `SIGNOFF OPEN`. Besides signoff the flow uses ngspice, Icarus Verilog and Verilator (for the model and its tests), KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest (matplotlib for the plots only).
 
 ## Repository
 
@@ -96,7 +96,10 @@ The project needs the `signoff` command, which is installed on the design machin
 | tools/rules.py | the own checks of LU.b and the wide-metal spacing on a GDS |
 | tools/crossings.py, tools/cmkick.py | the crossing runs and the common-mode kick runs, and their generated tables |
 | tools/offset_groups.py, tools/cin_groups.py, tools/couplings.py, tools/rc_compare.py | the offset budget, the input capacitance by group, the extracted couplings and the RC comparison |
-| tools/layout_png.py | the picture of the drawn core |
+| tools/layout_png.py, tools/plots.py | the picture of the drawn core and the datasheet's plots |
+| model/ | the real-number model (gainstage.sv) and its testbench |
+| tools/model_bench.py, tools/model_fit.py | the model's command bench (block runs at the corner, fit, 1 GHz comparison) and its fitter |
+| tools/model_runs.py | the compression and eye records, and the PRBS7 bench's pattern (benches/prbs.sp) |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | doc/ | the datasheet, the design review table and the design notes |

@@ -21,7 +21,7 @@ Where a crossing leaves the supply open, we pair the slow MOS corner with the lo
 | ff_hot_cm135 | ff | bcs | bcs | 85 C | 2.625 V | 1.35 V |
 | ff_hot_cm145 | ff | bcs | bcs | 85 C | 2.625 V | 1.45 V |
 
-Each bench runs once at each crossing, in both ranges where its deck has a range parameter. The offset bench is left out, because it is a mismatch run at the typical corner, and so is the model, which is not built yet. The modes bench steps through both ranges itself, and the block benches have no range pin.
+Each bench runs once at each crossing, in both ranges where its deck has a range parameter. The offset bench is left out, because it is a mismatch run at the typical corner, and so are the model bench, which fits the model to the circuit rather than testing the circuit, and the long runs that are recorded on their own (prbs, cmkick). The modes bench steps through both ranges itself, and the block benches have no range pin.
 
 ## Runs
 
@@ -32,7 +32,7 @@ signoff sim build/crossings/gainstage.toml sp noise cmloop tran --corner ss_cold
 
 The netlists, as signoff sim reports them: Schematic of gs_tail, gs_cmfb. The configuration takes gs_core from build/gds/gs_core.gds.
 
-The runs took 16.8 minutes on 2 cores. Where a bench prints a figure more than once, its cell gives the least and the greatest value. Misses are in bold, and so are runs that failed and figures that were not printed.
+The runs took 17.5 minutes on 2 cores. Where a bench prints a figure more than once, its cell gives the least and the greatest value. Misses are in bold, and so are runs that failed and figures that were not printed.
 
 ## Misses
 
@@ -40,8 +40,8 @@ Each figure below is outside a row of the specification at that crossing.
 
 | Figure | Crossing | Range | Value | Limit | Row |
 |---|---|---|---|---|---|
-| sp.k_min | fast_slowpass | high | 0.888342 | at least 1 | rollett_k |
-| sp.k_min | fast_slowpass | low | 0.993632 | at least 1 | rollett_k |
+| sp.k_min | fast_slowpass | high | 0.872026 | at least 1 | rollett_k |
+| sp.k_min | fast_slowpass | low | 0.983873 | at least 1 | rollett_k |
 | modes.vocm_startup_v | ff_hot_cm145 | both in turn | 1.50967 | 1.4 to 1.5 V | startup |
 | modes.vocm_v | ff_hot_cm145 | both in turn | 1.50966 | 1.4 to 1.5 V | output_cm |
 
@@ -49,16 +49,16 @@ These figures miss a stretch row, which gates nothing.
 
 | Figure | Crossing | Range | Value | Limit | Row |
 |---|---|---|---|---|---|
-| sp.bw_ghz | ss_cold_hv | high | 10.3808 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_lv | high | 11.2336 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | slow_fastpass | high | 9.14456 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosss_hbtbcs_hot | high | 10.8501 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosff_hbtwcs_cold | high | 10.5234 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosff_hbtwcs_hot | high | 9.23069 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ss_cold_cm135 | high | 10.2498 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ss_cold_cm145 | high | 10.1118 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_cm135 | high | 11.3823 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_cm145 | high | 11.3495 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_hv | high | 10.2274 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_lv | high | 11.0643 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | slow_fastpass | high | 9.04004 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosss_hbtbcs_hot | high | 10.6866 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosff_hbtwcs_cold | high | 10.386 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosff_hbtwcs_hot | high | 9.11729 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_cm135 | high | 10.1055 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_cm145 | high | 9.97039 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_cm135 | high | 11.2032 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_cm145 | high | 11.1718 | at least 12 GHz | bandwidth_stretch |
 
 ## sp
 
@@ -66,30 +66,30 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|---|---|---|
 | limit | high | 11 to 14 dB | at most -10 dB | at most -10 dB | at least 8 GHz, stretch at least 12 GHz | at least 1 | at most 1 |
 | limit | low | 5 to 8 dB | at most -10 dB | at most -10 dB | no row | at least 1 | at most 1 |
-| ss_cold_hv | high | 13.4023 | -14.9402 | -12.2977 | **10.3808 stretch missed** | 1.15892 | 0.891123 |
-| ss_cold_hv | low | 6.73961 | -14.6189 | -11.782 | 18.932 | 1.09076 | 0.906307 |
-| ff_hot_lv | high | 11.6307 | -16.5896 | -12.2492 | **11.2336 stretch missed** | 1.35841 | 0.802688 |
-| ff_hot_lv | low | 5.96951 | -18.419 | -12.9963 | 19.749 | 1.36197 | 0.806004 |
-| slow_fastpass | high | 11.0937 | -13.6068 | -10.7401 | **9.14456 stretch missed** | 1.36717 | 0.783378 |
-| slow_fastpass | low | 5.98198 | -15.3 | -11.734 | 15.553 | 1.31443 | 0.806201 |
-| fast_slowpass | high | 13.9021 | -18.4756 | -14.9392 | 13.8811 | **0.888342 missed** | 0.973247 |
-| fast_slowpass | low | 6.72527 | -17.5392 | -13.3905 | 24.499 | **0.993632 missed** | 0.936605 |
-| mosss_hbtbcs_cold | high | 13.1951 | -19.4894 | -13.4905 | 12.8233 | 1.10885 | 0.879387 |
-| mosss_hbtbcs_cold | low | 6.79893 | -18.3155 | -13.0946 | 22.437 | 1.13509 | 0.86177 |
-| mosss_hbtbcs_hot | high | 11.7589 | -14.4799 | -11.991 | **10.8501 stretch missed** | 1.21684 | 0.863135 |
-| mosss_hbtbcs_hot | low | 6.31035 | -15.9667 | -12.4949 | 18.86 | 1.19271 | 0.865953 |
-| mosff_hbtwcs_cold | high | 13.1839 | -16.3296 | -12.2816 | **10.5234 stretch missed** | 1.27173 | 0.832185 |
-| mosff_hbtwcs_cold | low | 6.41328 | -16.676 | -12.4126 | 19.46 | 1.20719 | 0.85087 |
-| mosff_hbtwcs_hot | high | 11.943 | -13.3101 | -11.1263 | **9.23069 stretch missed** | 1.34073 | 0.831268 |
-| mosff_hbtwcs_hot | low | 5.97598 | -14.9078 | -11.9249 | 16.748 | 1.29503 | 0.853883 |
-| ss_cold_cm135 | high | 13.235 | -14.5497 | -12.0426 | **10.2498 stretch missed** | 1.16916 | 0.888964 |
-| ss_cold_cm135 | low | 6.71398 | -14.3321 | -11.5796 | 18.52 | 1.09826 | 0.904223 |
-| ss_cold_cm145 | high | 13.0631 | -14.166 | -11.8061 | **10.1118 stretch missed** | 1.1859 | 0.885093 |
-| ss_cold_cm145 | low | 6.53814 | -14.4138 | -11.545 | 18.392 | 1.11168 | 0.899305 |
-| ff_hot_cm135 | high | 11.8864 | -17.1447 | -12.5545 | **11.3823 stretch missed** | 1.33404 | 0.80164 |
-| ff_hot_cm135 | low | 6.08265 | -18.3989 | -13.3012 | 20.187 | 1.33737 | 0.807102 |
-| ff_hot_cm145 | high | 11.8165 | -17.0011 | -12.492 | **11.3495 stretch missed** | 1.3394 | 0.801782 |
-| ff_hot_cm145 | low | 5.99668 | -18.591 | -13.2838 | 20.261 | 1.34313 | 0.805928 |
+| ss_cold_hv | high | 13.402 | -14.8454 | -12.0759 | **10.2274 stretch missed** | 1.14114 | 0.900359 |
+| ss_cold_hv | low | 6.73872 | -14.5395 | -11.5306 | 18.351 | 1.07999 | 0.914918 |
+| ff_hot_lv | high | 11.6302 | -16.5668 | -12.049 | **11.0643 stretch missed** | 1.35842 | 0.816257 |
+| ff_hot_lv | low | 5.96888 | -18.4191 | -12.7495 | 19.03 | 1.3498 | 0.818618 |
+| slow_fastpass | high | 11.093 | -13.5982 | -10.5604 | **9.04004 stretch missed** | 1.37812 | 0.795879 |
+| slow_fastpass | low | 5.98118 | -15.2773 | -11.5081 | 15.108 | 1.32717 | 0.817518 |
+| fast_slowpass | high | 13.9021 | -18.206 | -14.6665 | 13.5823 | **0.872026 missed** | 0.980347 |
+| fast_slowpass | low | 6.72457 | -17.4294 | -13.0932 | 23.464 | **0.983873 missed** | 0.944855 |
+| mosss_hbtbcs_cold | high | 13.1949 | -19.434 | -13.2966 | 12.6167 | 1.09127 | 0.891182 |
+| mosss_hbtbcs_cold | low | 6.79825 | -18.2554 | -12.8339 | 21.667 | 1.12288 | 0.873291 |
+| mosss_hbtbcs_hot | high | 11.7584 | -14.3737 | -11.7647 | **10.6866 stretch missed** | 1.19881 | 0.873644 |
+| mosss_hbtbcs_hot | low | 6.30958 | -15.8784 | -12.2292 | 18.29 | 1.17774 | 0.875916 |
+| mosff_hbtwcs_cold | high | 13.1837 | -16.3482 | -12.0988 | **10.386 stretch missed** | 1.27173 | 0.844451 |
+| mosff_hbtwcs_cold | low | 6.41254 | -16.6531 | -12.1662 | 18.83 | 1.2025 | 0.861887 |
+| mosff_hbtwcs_hot | high | 11.9423 | -13.2545 | -10.9177 | **9.11729 stretch missed** | 1.34073 | 0.841952 |
+| mosff_hbtwcs_hot | low | 5.97514 | -14.8526 | -11.6707 | 16.226 | 1.29198 | 0.863582 |
+| ss_cold_cm135 | high | 13.2347 | -14.4535 | -11.8264 | **10.1055 stretch missed** | 1.15216 | 0.898122 |
+| ss_cold_cm135 | low | 6.71307 | -14.2498 | -11.3368 | 17.974 | 1.08741 | 0.91272 |
+| ss_cold_cm145 | high | 13.0627 | -14.0673 | -11.5975 | **9.97039 stretch missed** | 1.16921 | 0.894241 |
+| ss_cold_cm145 | low | 6.53724 | -14.3297 | -11.3079 | 17.854 | 1.1005 | 0.907825 |
+| ff_hot_cm135 | high | 11.886 | -17.1449 | -12.3535 | **11.2032 stretch missed** | 1.33404 | 0.815681 |
+| ff_hot_cm135 | low | 6.08203 | -18.4097 | -13.038 | 19.459 | 1.32563 | 0.820046 |
+| ff_hot_cm145 | high | 11.8161 | -16.9949 | -12.2894 | **11.1718 stretch missed** | 1.3394 | 0.815745 |
+| ff_hot_cm145 | low | 5.99607 | -18.6081 | -13.025 | 19.54 | 1.33115 | 0.818851 |
 
 ## noise
 
@@ -97,30 +97,30 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|
 | limit | high | at most 7 dB, stretch at most 5 dB |
 | limit | low | no row |
-| ss_cold_hv | high | 2.34751 |
-| ss_cold_hv | low | 4.4148 |
-| ff_hot_lv | high | 3.26103 |
-| ff_hot_lv | low | 5.4162 |
-| slow_fastpass | high | 3.58423 |
-| slow_fastpass | low | 5.5603 |
-| fast_slowpass | high | 2.10022 |
-| fast_slowpass | low | 4.2837 |
-| mosss_hbtbcs_cold | high | 2.2479 |
-| mosss_hbtbcs_cold | low | 4.2237 |
-| mosss_hbtbcs_hot | high | 3.19498 |
-| mosss_hbtbcs_hot | low | 5.272 |
-| mosff_hbtwcs_cold | high | 2.41131 |
-| mosff_hbtwcs_cold | low | 4.526 |
-| mosff_hbtwcs_hot | high | 3.33641 |
-| mosff_hbtwcs_hot | low | 5.6029 |
-| ss_cold_cm135 | high | 2.37263 |
-| ss_cold_cm135 | low | 4.4073 |
-| ss_cold_cm145 | high | 2.39331 |
-| ss_cold_cm145 | low | 4.4448 |
-| ff_hot_cm135 | high | 3.19209 |
-| ff_hot_cm135 | low | 5.3738 |
-| ff_hot_cm145 | high | 3.21494 |
-| ff_hot_cm145 | low | 5.4147 |
+| ss_cold_hv | high | 2.34765 |
+| ss_cold_hv | low | 4.415 |
+| ff_hot_lv | high | 3.26116 |
+| ff_hot_lv | low | 5.4164 |
+| slow_fastpass | high | 3.5844 |
+| slow_fastpass | low | 5.5605 |
+| fast_slowpass | high | 2.10033 |
+| fast_slowpass | low | 4.2839 |
+| mosss_hbtbcs_cold | high | 2.24801 |
+| mosss_hbtbcs_cold | low | 4.2238 |
+| mosss_hbtbcs_hot | high | 3.19513 |
+| mosss_hbtbcs_hot | low | 5.2722 |
+| mosff_hbtwcs_cold | high | 2.41144 |
+| mosff_hbtwcs_cold | low | 4.5262 |
+| mosff_hbtwcs_hot | high | 3.33658 |
+| mosff_hbtwcs_hot | low | 5.6031 |
+| ss_cold_cm135 | high | 2.37276 |
+| ss_cold_cm135 | low | 4.4075 |
+| ss_cold_cm145 | high | 2.39345 |
+| ss_cold_cm145 | low | 4.445 |
+| ff_hot_cm135 | high | 3.19223 |
+| ff_hot_cm135 | low | 5.374 |
+| ff_hot_cm145 | high | 3.21507 |
+| ff_hot_cm145 | low | 5.4149 |
 
 ## cmloop
 
@@ -128,48 +128,48 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|---|
 | limit | high | no row | no row | at least 60 deg | no row |
 | limit | low | no row | no row | at least 60 deg | no row |
-| ss_cold_hv | high | 4.652e+07 | -102.86 | 77.1438 | 35.482 |
-| ss_cold_hv | low | 3.6191e+07 | -99.37 | 80.6303 | 32.923 |
-| ff_hot_lv | high | 3.3697e+07 | -96.419 | 83.5807 | 29.102 |
-| ff_hot_lv | low | 2.5725e+07 | -93.335 | 86.665 | 26.141 |
-| slow_fastpass | high | 2.8493e+07 | -93.347 | 86.6535 | 24.545 |
-| slow_fastpass | low | 2.2358e+07 | -90.384 | 89.6164 | 21.528 |
-| fast_slowpass | high | 5.2623e+07 | -106.26 | 73.7421 | 36.663 |
-| fast_slowpass | low | 4.0384e+07 | -101.82 | 78.1758 | 33.946 |
-| mosss_hbtbcs_cold | high | 4.2514e+07 | -99.134 | 80.866 | 28.112 |
-| mosss_hbtbcs_cold | low | 3.279e+07 | -95.153 | 84.847 | 24.975 |
-| mosss_hbtbcs_hot | high | 2.8162e+07 | -91.952 | 88.0478 | 20.486 |
-| mosss_hbtbcs_hot | low | 2.1933e+07 | -87.657 | 92.3426 | 17.152 |
-| mosff_hbtwcs_cold | high | 4.9592e+07 | -102.95 | 77.0463 | 36.089 |
-| mosff_hbtwcs_cold | low | 3.798e+07 | -99.13 | 80.8696 | 33.49 |
-| mosff_hbtwcs_hot | high | 3.5676e+07 | -98.326 | 81.6736 | 34.41 |
-| mosff_hbtwcs_hot | low | 2.7368e+07 | -95.61 | 84.3897 | 31.844 |
-| ss_cold_cm135 | high | 4.2788e+07 | -100.27 | 79.7328 | 29.161 |
-| ss_cold_cm135 | low | 3.3239e+07 | -96.546 | 83.4537 | 26.013 |
-| ss_cold_cm145 | high | 3.799e+07 | -93.806 | 86.1937 | 19.335 |
-| ss_cold_cm145 | low | 2.9268e+07 | -88.048 | 91.9517 | 15.502 |
-| ff_hot_cm135 | high | 3.2222e+07 | -96.884 | 83.1155 | 33.67 |
-| ff_hot_cm135 | low | 2.5013e+07 | -94.454 | 85.5463 | 31.354 |
-| ff_hot_cm145 | high | 3.4467e+07 | -97.472 | 82.5277 | 33.374 |
-| ff_hot_cm145 | low | 2.637e+07 | -94.695 | 85.3051 | 30.875 |
+| ss_cold_hv | high | 4.6519e+07 | -102.88 | 77.1194 | 35.482 |
+| ss_cold_hv | low | 3.6191e+07 | -99.385 | 80.6147 | 32.923 |
+| ff_hot_lv | high | 3.3696e+07 | -96.434 | 83.5661 | 29.102 |
+| ff_hot_lv | low | 2.5725e+07 | -93.344 | 86.6559 | 26.141 |
+| slow_fastpass | high | 2.8493e+07 | -93.359 | 86.6412 | 24.545 |
+| slow_fastpass | low | 2.2358e+07 | -90.392 | 89.6083 | 21.528 |
+| fast_slowpass | high | 5.2622e+07 | -106.29 | 73.7149 | 36.663 |
+| fast_slowpass | low | 4.0383e+07 | -101.84 | 78.1589 | 33.946 |
+| mosss_hbtbcs_cold | high | 4.2513e+07 | -99.154 | 80.8465 | 28.112 |
+| mosss_hbtbcs_cold | low | 3.279e+07 | -95.166 | 84.8345 | 24.975 |
+| mosss_hbtbcs_hot | high | 2.8162e+07 | -91.965 | 88.035 | 20.486 |
+| mosss_hbtbcs_hot | low | 2.1933e+07 | -87.666 | 92.3342 | 17.152 |
+| mosff_hbtwcs_cold | high | 4.9591e+07 | -102.98 | 77.0223 | 36.089 |
+| mosff_hbtwcs_cold | low | 3.7979e+07 | -99.145 | 80.8546 | 33.49 |
+| mosff_hbtwcs_hot | high | 3.5676e+07 | -98.344 | 81.6561 | 34.41 |
+| mosff_hbtwcs_hot | low | 2.7368e+07 | -95.621 | 84.3788 | 31.844 |
+| ss_cold_cm135 | high | 4.2787e+07 | -100.29 | 79.7116 | 29.161 |
+| ss_cold_cm135 | low | 3.3239e+07 | -96.56 | 83.4401 | 26.013 |
+| ss_cold_cm145 | high | 3.7989e+07 | -93.824 | 86.1761 | 19.335 |
+| ss_cold_cm145 | low | 2.9268e+07 | -88.059 | 91.9406 | 15.502 |
+| ff_hot_cm135 | high | 3.2222e+07 | -96.899 | 83.1007 | 33.67 |
+| ff_hot_cm135 | low | 2.5013e+07 | -94.463 | 85.5369 | 31.354 |
+| ff_hot_cm145 | high | 3.4467e+07 | -97.488 | 82.512 | 33.374 |
+| ff_hot_cm145 | low | 2.637e+07 | -94.705 | 85.2953 | 30.875 |
 
 ## modes
 
 | Crossing | Range | vocm_startup_v | vocm_v | idd_ma | isteer1_ma | isteer2_ma | idd_pd_ma | vce_first | vce_second | vce_pd_v | vce_on_v | tail_high | tail_low | tail_released | tail_restarted | vce_tail_min_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | both in turn | 1.4 to 1.5 V | 1.4 to 1.5 V | at most 24 mA at tt only | no row | no row | no row | no row | no row | at most 1.5 V | at most 1.5 V | no row | no row | no row | no row | no row |
-| ss_cold_hv | both in turn | 1.4584..1.4632 | 1.4584..1.4632 | 16.554..16.757 | 3.4079..3.529 | 3.4079..3.529 | 0.10024 | 1.373 | 1.0601 | 1.37304 | 1.37304 | 0.4359 | 0.44096 | 0.4359 | 0.44096 | 0.4359 |
-| ff_hot_lv | both in turn | 1.45012..1.45453 | 1.45011..1.45453 | 16.593..16.79 | 3.6812..3.801 | 3.6812..3.801 | 0.1006 | 1.1306 | 1.0034 | 1.13063 | 1.13063 | 0.56773 | 0.57263 | 0.56773 | 0.57263 | 0.56773 |
-| slow_fastpass | both in turn | 1.44574..1.44899 | 1.44574..1.449 | 16.553..16.712 | 3.6913..3.7864 | 3.6913..3.7864 | 0.10061 | 1.1427 | 0.99939 | 1.1427 | 1.1427 | 0.54644 | 0.5504 | 0.54644 | 0.5504 | 0.54644 |
-| fast_slowpass | both in turn | 1.46033..1.46588 | 1.46033..1.46588 | 16.57..16.804 | 3.3769..3.5162 | 3.3769..3.5162 | 0.1002 | 1.3702 | 1.1336 | 1.37019 | 1.37019 | 0.45169 | 0.45749 | 0.45169 | 0.45749 | 0.45169 |
-| mosss_hbtbcs_cold | both in turn | 1.45003..1.45383 | 1.45003..1.45383 | 16.535..16.71 | 4.0498..4.1541 | 4.0498..4.1541 | 0.10029 | 1.2974 | 1.0184 | 1.29743 | 1.29743 | 0.46067 | 0.46503 | 0.46067 | 0.46503 | 0.46067 |
-| mosss_hbtbcs_hot | both in turn | 1.44567..1.44818 | 1.44569..1.4482 | 16.539..16.686 | 4.1061..4.1904 | 4.1061..4.1904 | 0.1006 | 1.1669 | 1.0091 | 1.16694 | 1.16694 | 0.55666 | 0.56031 | 0.55666 | 0.56031 | 0.55666 |
-| mosff_hbtwcs_cold | both in turn | 1.45716..1.46267 | 1.45716..1.46267 | 16.574..16.805 | 2.9142..3.0544 | 2.9142..3.0544 | 0.1002 | 1.3196 | 1.054 | 1.31962 | 1.31962 | 0.44605 | 0.4518 | 0.44605 | 0.4518 | 0.44605 |
-| mosff_hbtwcs_hot | both in turn | 1.45696..1.46218 | 1.45694..1.46217 | 16.594..16.816 | 2.9982..3.132 | 2.9982..3.132 | 0.10057 | 1.1914 | 0.99444 | 1.19144 | 1.19144 | 0.53741 | 0.54292 | 0.53741 | 0.54292 | 0.53741 |
-| ss_cold_cm135 | both in turn | 1.40366..1.40758 | 1.40366..1.40758 | 16.521..16.701 | 4.189..4.2945 | 4.189..4.2945 | 0.10031 | 1.3329 | 1.0413 | 1.33291 | 1.33291 | 0.38539 | 0.38986 | 0.38539 | 0.38986 | 0.38539 |
-| ss_cold_cm145 | both in turn | 1.49723..1.49959 | 1.49723..1.49959 | 16.506..16.662 | 4.5578..4.6451 | 4.5578..4.6451 | 0.10028 | 1.2955 | 1.025 | 1.29548 | 1.29548 | 0.48449 | 0.48835 | 0.48449 | 0.48835 | 0.48449 |
-| ff_hot_cm135 | both in turn | 1.40548..1.41059 | 1.40546..1.41058 | 16.615..16.832 | 2.254..2.3873 | 2.254..2.3873 | 0.10058 | 1.1839 | 0.95221 | 1.18391 | 1.18391 | 0.51855 | 0.52394 | 0.51855 | 0.52394 | 0.51855 |
-| ff_hot_cm145 | both in turn | **1.50967 missed** | **1.50966 missed** | 16.628..16.849 | 2.7386..2.8739 | 2.7386..2.8739 | 0.10053 | 1.1671 | 1.0522 | 1.16708 | 1.16708 | 0.61827 | 0.62376 | 0.61827 | 0.62376 | 0.61827 |
+| ss_cold_hv | both in turn | 1.4584..1.4632 | 1.4584..1.4632 | 16.554..16.757 | 3.4079..3.529 | 3.4079..3.529 | 0.10024 | 1.3726 | 1.0602 | 1.37261 | 1.37261 | 0.4359 | 0.44096 | 0.4359 | 0.44096 | 0.4359 |
+| ff_hot_lv | both in turn | 1.45012..1.45453 | 1.45011..1.45453 | 16.593..16.79 | 3.6812..3.801 | 3.6812..3.801 | 0.1006 | 1.1303 | 1.0036 | 1.13028 | 1.13028 | 0.56773 | 0.57263 | 0.56773 | 0.57263 | 0.56773 |
+| slow_fastpass | both in turn | 1.44574..1.44899 | 1.44574..1.449 | 16.553..16.712 | 3.6913..3.7864 | 3.6913..3.7864 | 0.10062 | 1.1419 | 0.99978 | 1.14186 | 1.14186 | 0.54644 | 0.5504 | 0.54644 | 0.5504 | 0.54644 |
+| fast_slowpass | both in turn | 1.46033..1.46588 | 1.46033..1.46588 | 16.57..16.804 | 3.3769..3.5162 | 3.3769..3.5162 | 0.1002 | 1.3696 | 1.1347 | 1.36959 | 1.36959 | 0.45169 | 0.45749 | 0.45169 | 0.45749 | 0.45169 |
+| mosss_hbtbcs_cold | both in turn | 1.45003..1.45383 | 1.45003..1.45383 | 16.535..16.71 | 4.0498..4.1541 | 4.0498..4.1541 | 0.10029 | 1.297 | 1.0184 | 1.29701 | 1.29701 | 0.46067 | 0.46503 | 0.46067 | 0.46503 | 0.46067 |
+| mosss_hbtbcs_hot | both in turn | 1.44567..1.44818 | 1.44569..1.4482 | 16.539..16.686 | 4.1061..4.1904 | 4.1061..4.1904 | 0.1006 | 1.1684 | 1.0079 | 1.16844 | 1.16844 | 0.55666 | 0.56031 | 0.55666 | 0.56031 | 0.55666 |
+| mosff_hbtwcs_cold | both in turn | 1.45716..1.46267 | 1.45716..1.46267 | 16.574..16.805 | 2.9142..3.0544 | 2.9142..3.0544 | 0.1002 | 1.3191 | 1.0548 | 1.31912 | 1.31912 | 0.44605 | 0.4518 | 0.44605 | 0.4518 | 0.44605 |
+| mosff_hbtwcs_hot | both in turn | 1.45696..1.46218 | 1.45694..1.46217 | 16.594..16.816 | 2.9982..3.132 | 2.9982..3.132 | 0.10057 | 1.191 | 0.99509 | 1.19103 | 1.19103 | 0.53741 | 0.54292 | 0.53741 | 0.54292 | 0.53741 |
+| ss_cold_cm135 | both in turn | 1.40366..1.40758 | 1.40366..1.40758 | 16.521..16.701 | 4.189..4.2945 | 4.189..4.2945 | 0.10032 | 1.3328 | 1.0417 | 1.33275 | 1.33275 | 0.38539 | 0.38986 | 0.38539 | 0.38986 | 0.38539 |
+| ss_cold_cm145 | both in turn | 1.49723..1.49959 | 1.49723..1.49959 | 16.506..16.662 | 4.5578..4.6451 | 4.5578..4.6451 | 0.10028 | 1.2959 | 1.0253 | 1.29587 | 1.29587 | 0.48449 | 0.48835 | 0.48449 | 0.48835 | 0.48449 |
+| ff_hot_cm135 | both in turn | 1.40548..1.41059 | 1.40546..1.41058 | 16.615..16.832 | 2.254..2.3873 | 2.254..2.3873 | 0.10058 | 1.1835 | 0.95247 | 1.18348 | 1.18348 | 0.51855 | 0.52394 | 0.51855 | 0.52394 | 0.51855 |
+| ff_hot_cm145 | both in turn | **1.50967 missed** | **1.50966 missed** | 16.628..16.849 | 2.7386..2.8739 | 2.7386..2.8739 | 0.10053 | 1.1671 | 1.0484 | 1.16709 | 1.16709 | 0.61827 | 0.62376 | 0.61827 | 0.62376 | 0.61827 |
 
 ## tran
 
@@ -177,30 +177,30 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|
 | limit | high | no row | no row | 11 to 14 dB |
 | limit | low | no row | no row | no row |
-| ss_cold_hv | high | 0.02 | 0.046783 | 13.4018 |
-| ss_cold_hv | low | 0.02 | 0.021726 | 6.7397 |
-| ff_hot_lv | high | 0.02 | 0.03815 | 11.63 |
-| ff_hot_lv | low | 0.02 | 0.019883 | 5.9696 |
-| slow_fastpass | high | 0.02 | 0.035864 | 11.0932 |
-| slow_fastpass | low | 0.02 | 0.019911 | 5.982 |
-| fast_slowpass | high | 0.02 | 0.049553 | 13.9015 |
-| fast_slowpass | low | 0.02 | 0.021691 | 6.7255 |
-| mosss_hbtbcs_cold | high | 0.02 | 0.04568 | 13.1945 |
-| mosss_hbtbcs_cold | low | 0.02 | 0.021875 | 6.7991 |
-| mosss_hbtbcs_hot | high | 0.02 | 0.038718 | 11.7582 |
-| mosss_hbtbcs_hot | low | 0.02 | 0.020678 | 6.3103 |
-| mosff_hbtwcs_cold | high | 0.02 | 0.045622 | 13.1835 |
-| mosff_hbtwcs_cold | low | 0.02 | 0.020925 | 6.4135 |
-| mosff_hbtwcs_hot | high | 0.02 | 0.039547 | 11.9423 |
-| mosff_hbtwcs_hot | low | 0.02 | 0.019898 | 5.9761 |
-| ss_cold_cm135 | high | 0.02 | 0.045891 | 13.2346 |
-| ss_cold_cm135 | low | 0.02 | 0.021662 | 6.7141 |
-| ss_cold_cm145 | high | 0.02 | 0.044991 | 13.0625 |
-| ss_cold_cm145 | low | 0.02 | 0.021228 | 6.5383 |
-| ff_hot_cm135 | high | 0.02 | 0.03929 | 11.8857 |
-| ff_hot_cm135 | low | 0.02 | 0.020143 | 6.0827 |
-| ff_hot_cm145 | high | 0.02 | 0.038975 | 11.8158 |
-| ff_hot_cm145 | low | 0.02 | 0.019945 | 5.9968 |
+| ss_cold_hv | high | 0.02 | 0.046781 | 13.4015 |
+| ss_cold_hv | low | 0.02 | 0.021724 | 6.7389 |
+| ff_hot_lv | high | 0.02 | 0.038148 | 11.6295 |
+| ff_hot_lv | low | 0.02 | 0.019881 | 5.9689 |
+| slow_fastpass | high | 0.02 | 0.035861 | 11.0926 |
+| slow_fastpass | low | 0.02 | 0.019909 | 5.9813 |
+| fast_slowpass | high | 0.02 | 0.049553 | 13.9014 |
+| fast_slowpass | low | 0.02 | 0.021689 | 6.7247 |
+| mosss_hbtbcs_cold | high | 0.02 | 0.045678 | 13.1943 |
+| mosss_hbtbcs_cold | low | 0.02 | 0.021874 | 6.7985 |
+| mosss_hbtbcs_hot | high | 0.02 | 0.038715 | 11.7576 |
+| mosss_hbtbcs_hot | low | 0.02 | 0.020676 | 6.3096 |
+| mosff_hbtwcs_cold | high | 0.02 | 0.04562 | 13.1832 |
+| mosff_hbtwcs_cold | low | 0.02 | 0.020923 | 6.4127 |
+| mosff_hbtwcs_hot | high | 0.02 | 0.039544 | 11.9417 |
+| mosff_hbtwcs_hot | low | 0.02 | 0.019896 | 5.9752 |
+| ss_cold_cm135 | high | 0.02 | 0.045889 | 13.2342 |
+| ss_cold_cm135 | low | 0.02 | 0.02166 | 6.7133 |
+| ss_cold_cm145 | high | 0.02 | 0.044989 | 13.0621 |
+| ss_cold_cm145 | low | 0.02 | 0.021226 | 6.5375 |
+| ff_hot_cm135 | high | 0.02 | 0.039288 | 11.8853 |
+| ff_hot_cm135 | low | 0.02 | 0.020142 | 6.0821 |
+| ff_hot_cm145 | high | 0.02 | 0.038973 | 11.8154 |
+| ff_hot_cm145 | low | 0.02 | 0.019944 | 5.9962 |
 
 ## tail
 

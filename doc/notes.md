@@ -24,40 +24,47 @@ The core (gs_core) is drawn by layout/gs_core.py from the kit's PCells and simul
 
 **The first drawing cost 4.5 GHz of bandwidth.** Its extraction carried 78 fF on each input and 100 fF on each output (13 fF between the outputs, 25 fF from each output and input to its emitter, and perimeter loops of the input and output nets around the array), and e1 and e2 shared 72 fF under a 30 um TopMetal2 trunk. The high-range bandwidth fell from 13.3 GHz (schematic) to 8.8 GHz at tt and 7.4 GHz at ss_hot, below the 8 GHz limit, and S22 to -9.4 dB at ss_hot (`signoff sim signoff/gainstage.toml sp` at every corner). Removing every extracted capacitor gave back 12.3 GHz, so the wiring was the cause. The second drawing puts the base and collector lines of each row on Metal1 with an emitter-tied strip between them, the four spines on Metal4 beside the array with each output next to the other side's input, Rc to the right of the array, and Re and the Re switch directly below it with the emitter strips running straight down. The Rf switch's source and drain meet only on its own Metal1, which took 14.6 fF to 4.0 fF between its two nodes. Its extraction carries 44 fF on each input and 55 fF to 57 fF on each output, with the couplings below (`make couplings`). The area went from 15623 um2 to 12316 um2.
 
-| Coupling | First drawing | Now |
-|---|---|---|
-| outp to inn (adds to XCN1) | 7.15 fF | 2.72 fF |
-| outp to inp (adds to the pair's Ccb) | 4.20 fF | 0.89 fF |
-| outn to inp | 5.73 fF | 2.92 fF |
-| outp to outn | 13.1 fF | 3.89 fF |
-| inp to inn | 9.1 fF | 3.25 fF |
+| Coupling | First drawing | Second drawing | Now (fourth) |
+|---|---|---|---|
+| outp to inn (adds to XCN1) | 7.15 fF | 2.72 fF | 4.69 fF |
+| outp to inp (adds to the pair's Ccb) | 4.20 fF | 0.89 fF | 1.72 fF |
+| outn to inp | 5.73 fF | 2.92 fF | 4.65 fF |
+| outp to outn | 13.1 fF | 3.89 fF | 4.83 fF |
+| inp to inn | 9.1 fF | 3.25 fF | 3.49 fF |
+
+The third and fourth drawings (below, under the wiring resistance and the current density) have 47.8 fF and 46.5 fF on the inputs and 66.8 fF and 70.4 fF on the outputs in the fourth.
 
 **The neutralization was rebalanced on the extraction.** With the extracted couplings the capacitors stood 1.05 times the pair's Ccb plus 1.8 fF. More capacitance lowered both the input and the output capacitance: from 73 fF to 84 fF per capacitor, S22 at ss_hot in the high range went from -10.05 dB to -10.45 dB and the bandwidth from 8.6 GHz to 9.0 GHz, while the Rollett k at ss_cold fell from 1.27 to 1.06 (low range). At 7.8 um it fell to 0.97. The capacitors are now 7.35 um (81 fF, 1.09 times Ccb).
 
-**The Rollett k falls below 1 where the MIM and HBT corners part.** At the crossing fast_slowpass (MOS ff, HBT bcs, passives wcs, -20 C, 2.625 V) the MIM sits at its high corner and the pair's Ccb at its low one, so the neutralization is too large by both. k falls to 0.89 in the high range there with 7.35 um, and to 0.99 with 7.21 um. At 6.9 um it is 1.09, but S22 at ss_hot then misses its limit (-9.97 dB). No capacitor size holds both, so the crossing stays open in signoff/pending. Capacitors that track the pair's own junctions (collector-base junctions of dummy npn13G2 units) are the fix we would try next.
+**The Rollett k falls below 1 where the MIM and HBT corners part.** At the crossing fast_slowpass (MOS ff, HBT bcs, passives wcs, -20 C, 2.625 V) the MIM sits at its high corner and the pair's Ccb at its low one, so the neutralization is too large by both. k falls to 0.89 in the high range there with 7.35 um (0.87 on the third and fourth drawings, whose feeds add 1.8 fF from outp to inn), and to 0.99 with 7.21 um. At 6.9 um it is 1.09, but S22 at ss_hot then misses its limit (-9.97 dB). No capacitor size holds both, so the crossing stays open in signoff/pending. A resistor in series with each capacitor (rppd, w = 20 um, l = 1 um to 5 um) was tried on the schematic as damping, and it did the opposite: k at fast_slowpass fell from 0.90 to 0.51 with the shortest one and below zero with the others, because the resistor turns the capacitor's current away from the phase that cancels the Miller charge (`signoff sim build/crossings/gainstage.toml sp --corner fast_slowpass --schematic` on a scratch copy). Capacitors that track the pair's own junctions (collector-base junctions of dummy npn13G2 units) would follow the HBT corner, but their collector-substrate capacitance would land on the outputs or the inputs, which S22 and S11 at ss_hot can't take.
 
-**S11 and S22 keep less than a fifth of their window.** The aim of -11.5 dB at every corner is met on the schematic (-12.35 dB and -12.05 dB at ss_hot with the wiring estimates of gainstage.spice) and missed on the extraction (about -11.5 dB and -10.3 dB at ss_hot, high range). At ss_hot the output holds about 390 fF at 5 GHz: 95 fF of neutralization, 76 fF of steering drains, 50 fF of the specified load, 33 fF of pair collectors, 30 fF behind the Rf branch and 55 fF of wiring. Three recorded attempts: the Rf switch moved and the termination added (schematic, -12.05 dB), the wiring capacitance cut to about half in the second drawing (-10.1 dB), and the neutralization rebalanced with the steering devices on shared drains (-10.3 dB). A smaller Rf switch (40 um) was tried on the schematic and made S22 0.2 dB worse, because the shorter Rf halves isolate its junctions less.
+**S11 and S22 keep less than a fifth of their window.** The aim of -11.5 dB at every corner is met on the schematic (-12.35 dB and -12.05 dB at ss_hot with the wiring estimates of gainstage.spice) and missed on the extraction (-11.41 dB and -10.12 dB at ss_hot, high range, in signoff run on the fourth drawing, whose row feeds cost 0.08 dB and 0.13 dB and whose wider collector lines a further 0.07 dB of S22). At ss_hot the output holds about 390 fF at 5 GHz: 95 fF of neutralization, 76 fF of steering drains, 50 fF of the specified load, 33 fF of pair collectors, 30 fF behind the Rf branch and 55 fF of wiring. Three recorded attempts: the Rf switch moved and the termination added (schematic, -12.05 dB), the wiring capacitance cut to about half in the second drawing (-10.1 dB), and the neutralization rebalanced with the steering devices on shared drains (-10.3 dB). A smaller Rf switch (40 um) was tried on the schematic and made S22 0.2 dB worse, because the shorter Rf halves isolate its junctions less.
 
-**The collector lines exceed the kit's current density.** Each row's collector line on Metal1 carries up to 2 mA per um of width at its Rc end, against the 1 mA/um of the kit's tech LEF. Holding the LEF figure would add about 8 fF to each output, which S22 at ss_hot can't take. Electromigration is not checked by signoff, and this stays open in signoff/pending.
+**The collector lines exceeded the kit's current density.** In the second drawing each row's 1 um collector line on Metal1 took all of its 2 mA at the Rc end, against the 1 mA/um of the kit's tech LEF, and the third drawing made the left ends worse: with every row tapped on the left, the steering current arrives there through the output port, up to 1.12 mA a row at ss_cold, on segments tapered for none (0.24 um). In the fourth drawing each segment is as wide as the larger of the two currents that can pass it at 1 mA/um: Rc's share from the right (a quarter of the 8 mA tail less the steering current, 0.88 mA at ss_cold to 1.4 mA at ff_cold) and the steering share from the left (0.6 mA to 1.12 mA). The line is 0.32 um where the two meet and 1.4 um at Rc, and each left tap is 1.2 um. This added about 2.5 fF to each output and took S22 at ss_hot from -10.19 dB to -10.12 dB and the bandwidth from 8.81 GHz to 8.77 GHz (`signoff sim signoff/gainstage.toml sp --corner ss_hot`). A Metal2 strap over the lines, the other way to the same density, cost 28 fF per output. The collector line now has 9.9 ohm end to end instead of 14.7 ohm. Electromigration is not checked by signoff, so this rests on the layout script's widths and the hand estimate of the current split.
 
-**The wiring resistance costs 2 dB of S11.** signoff extracts the core with capacitance only, and the rows are judged on that. One RC extraction of the same layout (`make rc-compare`, tools/rc_compare.py, which adds parasitics = "rc" to a copy of the configuration) gives at tt:
+**The wiring resistance cost 2 dB of S11.** signoff extracts the core with capacitance only, and the rows are judged on that. An RC extraction of the same layout (`make rc-compare`, tools/rc_compare.py, which adds parasitics = "rc" to a copy of the configuration) gave S11 about 2 dB worse at tt, and at ss_hot S11 of -10.29 dB and S22 of -9.85 dB in the high range and a Rollett k of 0.954 in the low range (`signoff sim build/rc_compare/gainstage_rc.toml sp --corner ss_hot --at high_range=0,1`), so the capacitance-only rows read optimistic by more than their margins.
 
-| Range | Figure | C only | RC | Difference |
+**The RC extraction does not see the row lines.** Magic puts every npn13G2 terminal of the array straight on its port node, so the 15.9 ohm base lines and 14.7 ohm collector lines of each row are missing from the RC netlist, and the 2 dB came from elsewhere: about 24 ohm in the single Via1 and two Via2 cuts of each 1 um Rf, Rt and Rs head on the inputs, 11 ohm to each neutralization top plate, and 31 ohm to 91 ohm on the outputs, which reached the load and the feedback on the left through one or two rows only. A ladder of the row lines and feeds added by hand to the capacitance-only netlist (sheet and cut values of the kit, an estimate only) put the second drawing at 6.6 GHz of bandwidth and S11 of -9.5 dB at ss_hot, which would miss both limits. Straps over the row lines were tried first and cost too much capacitance, because the strap metal sits 0.245 um from the emitter pads (capacitance-only, ss_hot, high range):
+
+| Strap | Added per side | Result |
+|---|---|---|
+| Metal2 over the base lines | 26 fF | S11 -11.05 dB |
+| Metal2 over the collector lines | 28 fF | S22 -9.88 dB |
+| Metal2 and Metal3 over both | 46 fF | S22 -9.55 dB, bandwidth 8.09 GHz |
+
+The third drawing keeps the rows on Metal1 and cuts the resistance where they join the spines instead. Each row's via stack reaches 1 um past its spine and runs 3 um along the line (6 to 12 cuts a level instead of 2), every collector row is tapped on the left as well as at Rc on the right, each resistor head has 4 Via1 and 4 Via2 cuts, and each neutralization tab lands on 2.4 um of Metal3 with 3 TopVia1 cuts. The script prints 5.2 ohm to 5.9 ohm from each row's left end to its spine (14 ohm before) and 2.2 ohm to 2.7 ohm from each spine to its 40 bases or collectors together. The area is unchanged. The hand ladder then gives 8.3 GHz and -11.2 dB at ss_hot. On the two extractions:
+
+| Run | Range | Figure | Second drawing | Fourth drawing |
 |---|---|---|---|---|
-| high | S21 | 12.64 dB | 13.03 dB | +0.40 dB |
-| high | worst S11 | -15.91 dB | -13.97 dB | +1.95 dB |
-| high | worst S22 | -12.42 dB | -12.12 dB | +0.30 dB |
-| high | bandwidth | 10.83 GHz | 10.88 GHz | +0.04 GHz |
-| high | least k | 1.259 | 1.286 | +0.03 |
-| low | S21 | 6.43 dB | 7.15 dB | +0.72 dB |
-| low | worst S11 | -16.61 dB | -14.62 dB | +1.99 dB |
-| low | worst S22 | -12.59 dB | -12.13 dB | +0.46 dB |
-| low | bandwidth | 19.48 GHz | 18.32 GHz | -1.15 GHz |
-| low | least k | 1.200 | 1.394 | +0.19 |
+| RC, tt | high | S21, worst S11, worst S22 | 13.03 dB, -13.97 dB, -12.12 dB | 12.72 dB, -14.48 dB, -11.73 dB |
+| RC, tt | low | S21, worst S11, least k | 7.15 dB, -14.62 dB, 1.394 | 6.59 dB, -15.66 dB, 1.547 |
+| RC, ss_hot | high | worst S11, worst S22, bandwidth | -10.29 dB, -9.85 dB, 8.93 GHz | -10.61 dB, -9.68 dB, 8.66 GHz |
+| RC, ss_hot | low | worst S11, least k | -11.29 dB, 0.954 | -12.01 dB, 1.611 |
+| C only, ss_hot | high | worst S11, worst S22, bandwidth | -11.50 dB, -10.33 dB, 8.90 GHz | -11.41 dB, -10.12 dB, 8.77 GHz |
 
-The same RC extraction at ss_hot (`signoff sim build/rc_compare/gainstage_rc.toml sp --corner ss_hot --at high_range=0,1`) gives S11 of -10.29 dB and S22 of -9.85 dB in the high range, and k of 0.954 in the low range, so the capacitance-only rows read optimistic by more than their margins. The layout script puts 15.9 ohm end to end on each row's Metal1 base line and 14.7 ohm on its collector line, and 0.19 ohm to 0.26 ohm on the emitter path (against the 0.1 ohm aimed at). Straps on a higher metal over the row lines, at the cost of some capacitance, are the next layout step, and until then the RC figures stay open in signoff/pending.
+The RC runs are `make rc-compare` and the ss_hot command above, and the capacitance-only ones `signoff sim signoff/gainstage.toml sp --corner ss_hot --at high_range=0,1`. The fourth drawing is the third with wider collector lines (below, under the current density). S22 on the RC extraction at ss_hot still misses -10 dB. With every wiring resistance removed from the RC netlist of the third drawing it read -10.34 dB, so it needs less capacitance on the outputs, not less resistance, and it stays open in signoff/pending with the extraction gap. The emitter path is unchanged at 0.24 ohm to 0.26 ohm from the unit emitters to Re.
 
-**Input capacitance by device group.** `make input-capacitance` (tools/cin_groups.py) puts a probe in series with each group's inp terminal in a copy of the schematic and reads the imaginary part of its current over v(inp) in an .ac run at ss_hot, so the groups add up to the pin's own capacitance. The pair's row includes its Miller charge, which the neutralization takes back, and the Rf rows are negative because the output lags the input. The extraction adds the in-core wiring: 44 fF per input in all, of which 23 fF go to ground, 13 fF to the input's own emitter (which follows the base) and 3 fF to each other pin.
+**Input capacitance by device group.** `make input-capacitance` (tools/cin_groups.py) puts a probe in series with each group's inp terminal in a copy of the schematic and reads the imaginary part of its current over v(inp) in an .ac run at ss_hot, so the groups add up to the pin's own capacitance. The pair's row includes its Miller charge, which the neutralization takes back, and the Rf rows are negative because the output lags the input. The extraction of the second drawing added the in-core wiring: 44 fF per input in all (47 fF in the third), of which 23 fF go to ground, 13 fF to the input's own emitter (which follows the base) and 3 fF to each other pin.
 
 | Group (schematic, ss_hot) | High range, 1 GHz | High range, 5 GHz | Low range, 1 GHz | Low range, 5 GHz |
 |---|---|---|---|---|
@@ -74,17 +81,17 @@ The wiring estimates that stay in cells/gainstage.spice are for the nets between
 
 ## Crossings and the common mode
 
-**The crossings of the specification's ranges.** `make crossings` (tools/crossings.py) runs every bench once at twelve crossings that the five locked corners leave out, from a scratch configuration under build/ with the specification's rows unchanged, and writes doc/crossings.md, misses included. The final run on the drawn core took 17 minutes on two cores and missed four figures. The Rollett k at fast_slowpass (0.888 in the high range, 0.994 in the low range) is described under the drawn core above. The output common mode at ff_hot with the input at 1.45 V is 1.510 V, because the loop holds the output 50 mV above the input, and at ss_cold with the input at 1.35 V the tails sit at 0.385 V, under the 0.4 V from which the kit's HBT model is fitted. The datasheet therefore states the input common-mode range, and both misses stay in signoff/pending. The greatest collector-emitter voltage over all crossings is 1.373 V (ss_cold_hv, on the pd edge), against 1.358 V before the power-down order was changed. The high-range S21 spans 11.09 dB to 13.90 dB over the crossings, inside 11 dB to 14 dB by 0.09 dB at slow_fastpass and 0.10 dB at fast_slowpass.
+**The crossings of the specification's ranges.** `make crossings` (tools/crossings.py) runs every bench once at twelve crossings that the five locked corners leave out, from a scratch configuration under build/ with the specification's rows unchanged, and writes doc/crossings.md, misses included. The run on the fourth drawing took 17.5 minutes on two cores and missed four figures. The Rollett k at fast_slowpass (0.872 in the high range, 0.984 in the low range) is described under the drawn core above. The output common mode at ff_hot with the input at 1.45 V is 1.510 V, because the loop holds the output 50 mV above the input, and at ss_cold with the input at 1.35 V the tails sit at 0.385 V, under the 0.4 V from which the kit's HBT model is fitted. The datasheet therefore states the input common-mode range, and both misses stay in signoff/pending. The greatest collector-emitter voltage over all crossings is 1.373 V (ss_cold_hv, on the pd edge), against 1.358 V before the power-down order was changed. The high-range S21 spans 11.09 dB to 13.90 dB over the crossings, inside 11 dB to 14 dB by 0.09 dB at slow_fastpass and 0.10 dB at fast_slowpass.
 
-**The common mode does not ring.** `make cmkick` (tools/cmkick.py and benches/cmkick.sp) kicks both outputs with a 0.5 mA, 20 ps current pulse in the specified terminations (50 ohm per side at the source, 100 ohm and 50 fF per side at the load) with 1 nH in series in each output lead, and prints the peak of the output common mode in the second half of a 10 ns window after the kick over the peak in the first. A current into the outputs reaches the common mode directly up to about 40 GHz, where a step on the source would reach it only through the pair. The bench integrates with the trapezoidal rule at 1 ps and reltol of 1e-6, because Gear at 1 ps damped a 30 GHz ring numerically to 0.23 over half the window. On the drawn core:
+**The common mode does not ring.** `make cmkick` (tools/cmkick.py and benches/cmkick.sp) kicks both outputs with a 0.5 mA, 20 ps current pulse in the specified terminations (50 ohm per side at the source, 100 ohm and 50 fF per side at the load) with 1 nH in series in each output lead, and prints the peak of the output common mode in the second half of a 10 ns window after the kick over the peak in the first. A current into the outputs reaches the common mode directly up to about 40 GHz, where a step on the source would reach it only through the pair. The bench integrates with the trapezoidal rule at 1 ps and reltol of 1e-6, because Gear at 1 ps damped a 30 GHz ring numerically to 0.23 over half the window. On the third drawing of the core (the fourth differs only in the width of the collector lines):
 
 | Corner | High range: peak, ring-down | Low range: peak, ring-down |
 |---|---|---|
-| tt | 15.5 mV, 0.014 | 15.2 mV, 0.012 |
-| ss_cold | 14.8 mV, 0.013 | 14.6 mV, 0.011 |
-| ss_hot | 15.4 mV, 0.010 | 15.2 mV, 0.008 |
-| ff_cold | 15.2 mV, 0.015 | 14.8 mV, 0.014 |
-| ff_hot | 16.1 mV, 0.013 | 15.7 mV, 0.010 |
+| tt | 15.4 mV, 0.014 | 15.1 mV, 0.012 |
+| ss_cold | 14.7 mV, 0.014 | 14.5 mV, 0.011 |
+| ss_hot | 15.2 mV, 0.010 | 15.1 mV, 0.008 |
+| ff_cold | 15.1 mV, 0.016 | 14.6 mV, 0.014 |
+| ff_hot | 15.9 mV, 0.013 | 15.5 mV, 0.010 |
 
 The second half's peak is the loop's slow tail at its start, not a ring.
 
@@ -134,7 +141,7 @@ The second half's peak is the loop's slow tail at its start, not a ring.
 
 The pair went from 32 to 40 units per side (1.06 mV alone before), the steering sources from one instance to eleven (0.56 mV before) and Rc to four times its first area. The tails stay at 80 units, because more units would add their collector capacitance to the emitters, which the high range's bandwidth pays for.
 
-The whole block with the extracted core, 60 samples at tt, offset at the pins and referred to the source's voltage. The first pair of columns is `signoff run signoff/gainstage.toml`, the second `signoff sim signoff/gainstage.toml offset --corner tt --at high_range=0,1 --at temp=27,85 --samples 60 --seed 7`:
+The whole block with the extracted core, 60 samples at tt, offset at the pins and referred to the source's voltage. The first pair of columns is `signoff run signoff/gainstage.toml`, the second `signoff sim signoff/gainstage.toml offset --corner tt --at high_range=0,1 --at temp=27,85 --samples 60 --seed 7`, both on the third drawing of the core (the second drawing gave the same figures to 0.01 mV):
 
 | Range, temperature | Seeds of signoff run, pins | Referred to the source | Seed 7, pins | Referred to the source |
 |---|---|---|---|---|
@@ -150,3 +157,32 @@ The pins hold 1.2 mV at both seeds. A third run at seed 41 (made for the converg
 **A mismatch draw found no operating point.** At seed 41, sample 410017, the offset bench's sweep started at -20 mV and no homotopy of ngspice converged, and at seed 7, sample 70017, the high range at 85 C failed the same way from zero input. Each sweep now starts at zero and folds there and back (0 to 20 mV, then to -20 mV), from a .nodeset near the typical operating point. Both samples then converge in a few seconds, and the seed 41 and seed 7 runs of 60 samples complete.
 
 **One long Rc segment slowed the transients.** With each Rc as a single rppd of w = 12 um and l = 8.04 um, the tran bench with the planted Rf-switch fault applied took 14.5 minutes at tt instead of 25 s, which made the faults check of signoff run take 887 s. The log showed no error, and we have not found the cause inside the kit's r3_cmc model. Two segments of half the length in series, with the same area, brought the faulted run back to 24 s and the faults check to 20 s.
+
+## Model
+
+The real-number model (model/gainstage.sv) is fitted at each corner by the model bench (tools/model_bench.py, a command bench of signoff/gainstage.toml), which runs the sp bench itself and a DC transfer deck (benches/model_transfer.sp) on the same netlists as every other row, the extracted core included. Each range is a pole pair after a gain taken at 100 MHz, then a limiter on the differential output, with the output common mode from an operating point. The fit leaves out 0.7 GHz to 1.4 GHz, so the comparison at 1 GHz tests the model rather than the fit. In signoff run the model's S21 at 1 GHz is within 0.007 dB of the transistors' at every corner in both ranges, and the pole pair follows Sdd21 within 0.12 dB and 0.60 degrees from 100 MHz to 10 GHz:
+
+| Corner | High range: GAIN, F0, Q, fit error | Low range: GAIN, F0, Q, fit error | Model against transistors at 1 GHz |
+|---|---|---|---|
+| tt | -2.152, 16.66 GHz, 0.496, 0.11 dB | -1.048, 23.05 GHz, 0.598, 0.02 dB | 0.006 dB, 0.001 dB |
+| ss_cold | -2.285, 15.38 GHz, 0.504, 0.10 dB | -1.073, 22.14 GHz, 0.589, 0.01 dB | 0.006 dB, 0.001 dB |
+| ss_hot | -1.947, 14.31 GHz, 0.484, 0.09 dB | -1.016, 19.58 GHz, 0.574, 0.01 dB | 0.007 dB, 0.001 dB |
+| ff_cold | -2.275, 19.93 GHz, 0.497, 0.12 dB | -1.056, 27.21 GHz, 0.619, 0.02 dB | 0.006 dB, 0.002 dB |
+| ff_hot | -1.966, 18.21 GHz, 0.480, 0.11 dB | -1.003, 24.07 GHz, 0.597, 0.02 dB | 0.007 dB, 0.002 dB |
+
+**A plain tanh did not fit the block's limit.** The DC transfer of the block is linear to about 0.2 V at the source and then bends sharply into a limit of about 0.55 V differential (high range, schematic, tt). A fit of VLIM tanh(G0 vin / VLIM) over the whole sweep came out with G0 of -2.76 against the -2.15 of the small-signal gain and left 4.8 % of rms error. Past its peak the output also droops slowly (0.54 V at 0.4 V in, 0.48 V at 1.2 V), because the input termination and Rf keep taking current from the source while the pair is switched. The limiter is now a tanh whose knee is sharpened by an exponent, VLIM tanh(abs(y / VLIM)^n)^(1/n), fitted only up to the output's peak. The exponent comes out at 2.0 to 3.1 over the corners and the rms error at 0.3 %. The droop is not modelled. At 50 mV and 250 mV the model's gain is within 0.12 dB of the transistors' at tt, and at 800 mV in it is 1.4 dB (high range) and 0.8 dB (low range) below them in the tran bench's peak-to-peak measure (make compression, doc/compression.md). There the transistors' output reaches 0.644 V peak at the tone's peaks (the tran bench at tt, high range, rerun by hand with its waveform written out), against 0.513 V at the same input in the DC sweep. The common-mode loop, whose unity-gain frequency is about 46 MHz, takes part in the DC sweep and not at 1 GHz, which we take to be the cause without having checked it. A limit fitted to a 1 GHz tone instead of the DC sweep would be the next step.
+
+**The output common mode follows the input's.** The crossings showed the output common mode 50 mV above the input's, one for one (F6), so a model with a fixed VOCM would be wrong by the input's own shift. The transfer deck runs a second operating point with the source's common mode 30 mV up, and the model takes the slope. It is 0.98 to 0.99 at tt and the fast corners and 0.77 to 0.93 at the slow ones, where the steering sources run near the end of their range (signoff run, model bench).
+
+**The second circuit fault moves the model.** tests/faults/tail_reference_doubled.patch draws the tail reference with a second unit in parallel, so each tail runs at half its current. signoff run catches it on the high-range S21 row. The model bench at tt with and without the patch (`signoff sim signoff/gainstage.toml model --corner tt` on a patched copy, and the model bench of signoff run):
+
+| Parameter, tt | High range, as built | High range, fault | Low range, as built | Low range, fault |
+|---|---|---|---|---|
+| GAIN | -2.152 | -1.688 | -1.048 | -0.894 |
+| F0 | 16.66 GHz | 14.78 GHz | 23.05 GHz | 19.84 GHz |
+| Q | 0.496 | 0.492 | 0.598 | 0.581 |
+| VLIM | 0.548 V | 0.269 V | 0.482 V | 0.232 V |
+| VOCM | 1.454 V | 1.521 V | 1.459 V | 1.500 V |
+| common-mode slope | 0.985 | 0.365 | 0.984 | 0.474 |
+| model S21 at 1 GHz | 12.64 dB | 10.53 dB | 6.42 dB | 5.04 dB |
+| transistors' S21 at 1 GHz | 12.64 dB | 10.52 dB | 6.42 dB | 5.04 dB |
