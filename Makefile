@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise offset cmloop modes tran
+BENCHES := sp noise offset cmloop modes tran model
 CORNER ?= tt
 
 .PHONY: typical check test layout rules signoff pending arrays design bench plots probes \
