@@ -12,7 +12,7 @@ CORNER ?= tt
 	compression eye
 
 # whole circuit at the typical corner, with its table of results
-typical:
+typical: layout
 	$(SIGNOFF) sim signoff/gainstage.toml $(BENCHES) --corner tt --out build/typical
 	@echo
 	@cat build/typical/spec/table.md
