@@ -42,7 +42,7 @@ print nf_db
 * A one-point run leaves no integrated-noise plot, so this sweep's spectra are noise2.
 noise v(outp,outn) vsig dec 10 100meg 20g
 setplot noise2
-let figure_sweep = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100)
+let figure_sweep = 1 + inoise_spectrum^2 / noise1.source
 let nf_sweep_db = 10 * log10(figure_sweep)
 set wr_singlescale
 set wr_vecnames

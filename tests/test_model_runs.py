@@ -138,7 +138,7 @@ def test_tone_gain_is_twice_the_ratio():
     t = np.arange(0, 10e-9, 1e-12)
     source = 0.2 * np.sin(2 * math.pi * 1e9 * t)
     output = -0.43 * np.sin(2 * math.pi * 1e9 * t) + 0.01 * np.sin(2 * math.pi * 3e9 * t)
-    assert model_runs.tone_gain_db(t, source, output) == pytest.approx(20 * math.log10(4.3), abs=1e-6)
+    assert model_bench.tone_gain_db(t, source, output) == pytest.approx(20 * math.log10(4.3), abs=1e-6)
 
 
 # Model bench

@@ -138,10 +138,13 @@ def run_model(folder, parameters, high_range):
     data = simulate_model(folder, dict(parameters, HIGH_RANGE=high_range, MODE=0, TONE_GHZ=TONE_HZ / 1e9,
                                        AMPLITUDE=TONE_AMPLITUDE, STOP_NS=TONE_STOP_NS,
                                        START_NS=TONE_START_NS), "tone")
-    seconds = data[:, 0] * 1e-12
-    source = model_fit.tone_phasor(seconds, data[:, 1], TONE_HZ)
-    output = model_fit.tone_phasor(seconds, data[:, 2], TONE_HZ)
-    return 20 * math.log10(2 * abs(output) / abs(source))
+    return tone_gain_db(data[:, 0] * 1e-12, data[:, 1], data[:, 2])
+
+
+def tone_gain_db(t, source, output, freq=TONE_HZ):
+    """S21 of a tone as the sp bench defines it, 2 vout / vsource, from the fundamentals."""
+    return 20 * math.log10(2 * abs(model_fit.tone_phasor(t, output, freq))
+                           / abs(model_fit.tone_phasor(t, source, freq)))
 
 
 # Bench

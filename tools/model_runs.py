@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
+from crossings import figures_of  # noqa: E402
 import model_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,12 +73,6 @@ def prbs_points(bits, amplitude, bit_s=BIT_S, edge_s=EDGE_PS * 1e-12):
 
 
 # Measurements
-
-def tone_gain_db(t, source, output, freq=TONE_HZ):
-    """S21 of a tone as the sp bench defines it, 2 vout / vsource, from the fundamentals."""
-    return 20 * math.log10(2 * abs(model_fit.tone_phasor(t, output, freq))
-                           / abs(model_fit.tone_phasor(t, source, freq)))
-
 
 def compression_point(amplitudes, gains_db, drop_db=1.0):
     """Input amplitude and gain where the gain has fallen drop_db below that of the smallest amplitude."""
@@ -164,10 +159,9 @@ def printed_figure(output, bench, corner, settings, name):
         found = {key: float(value) for key, value in (word.split("=", 1) for word in words[2:])}
         if found != wanted:
             continue
-        for piece in body.split(", "):
-            key, _, value = piece.partition("=")
-            if key == name:
-                return float(value)
+        figures = figures_of(body) or {}
+        if name in figures:
+            return float(figures[name])
     raise RunError(f"signoff sim printed no {name} for {bench} at {corner} with {settings}")
 
 
@@ -216,7 +210,7 @@ def model_wave(folder, parameters, high_range, **stimulus):
 def model_tone_gain(folder, parameters, high_range, amplitude, window_ns=MODEL_WINDOW_NS):
     t, source, output = model_wave(folder, parameters, high_range, MODE=0, TONE_GHZ=TONE_HZ / 1e9,
                                    AMPLITUDE=amplitude, START_NS=window_ns[0], STOP_NS=window_ns[1])
-    return tone_gain_db(t, source, output)
+    return model_bench.tone_gain_db(t, source, output)
 
 
 def compression(fits):
