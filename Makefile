@@ -8,8 +8,8 @@ BENCHES := sp noise offset cmloop modes tran model
 CORNER ?= tt
 
 .PHONY: typical check test layout rules signoff pending arrays design bench plots probes \
-	layout-png crossings cmkick offset-groups input-capacitance rc-compare couplings \
-	compression eye
+	layout-png crossings cmkick offset-groups input-capacitance output-capacitance rc-compare \
+	couplings compression eye
 
 # whole circuit at the typical corner, with its table of results
 typical: layout
@@ -17,19 +17,21 @@ typical: layout
 	@echo
 	@cat build/typical/spec/table.md
 
-# every test, the drawn core and its own rule checks, then sign-off on each configuration,
+# every test, the drawn blocks and their own rule checks, then sign-off on each configuration,
 # then what is still open
 check: test layout rules signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core, from the kit's PCells
+# the drawn core and common-mode loop, from the kit's PCells
 layout:
 	$(LAYOUT_PYTHON) layout/gs_core.py
+	$(LAYOUT_PYTHON) layout/gs_cmfb.py
 
 rules: layout
 	$(LAYOUT_PYTHON) tools/rules.py build/gds/gs_core.gds
+	$(LAYOUT_PYTHON) tools/rules.py build/gds/gs_cmfb.gds
 
 signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
@@ -59,12 +61,13 @@ plots: layout
 probes:
 	$(PYTHON) tools/vce_probes.py
 
-# picture of the drawn core for the datasheet
+# pictures of the drawn blocks for the datasheet
 layout-png: layout
 	$(LAYOUT_PYTHON) tools/layout_png.py build/gds/gs_core.gds doc/gs_core.png
+	$(LAYOUT_PYTHON) tools/layout_png.py build/gds/gs_cmfb.gds doc/gs_cmfb.png
 
 # runs outside CI, whose results go into doc/
-# each bench at the crossings of the specification's ranges (doc/crossings.md)
+# each bench at the crossings of the specification's ranges (doc/crossings.md), CROSSINGS_JOBS at once (2)
 crossings:
 	$(PYTHON) tools/crossings.py
 
@@ -87,6 +90,10 @@ offset-groups:
 # input capacitance by device group at ss_hot
 input-capacitance:
 	$(PYTHON) tools/cin_groups.py --corner ss_hot
+
+# output capacitance of outp by device group at ss_hot, on the schematic and the extracted core
+output-capacitance: layout
+	$(PYTHON) tools/cout_groups.py --corner ss_hot
 
 # sp at tt on the capacitance-only and on an RC extraction of the core
 rc-compare: layout

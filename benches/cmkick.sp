@@ -39,7 +39,9 @@ ikickn 0 outn pulse(0 0.5m 2n 5p 5p 20p 1)
 * which reltol=1e-4 resolves only to about 0.15 mV.
 * KLU, since the default sparse solver took 30 times as long to factor at ss_hot in the
 * low range (22 minutes for the run) and gave the same waveform.
-.option method=trap reltol=1e-6 klu
+* A 1 Gohm shunt on every node keeps the soft-start and tracking nodes defined while the
+* operating point is found, at about a nanoampere per node.
+.option method=trap reltol=1e-6 klu rshunt=1e9
 
 .control
 save outp outn

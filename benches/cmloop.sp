@@ -18,8 +18,8 @@ vpd pd 0 0
 
 * the three blocks, wired as in gainstage but for the probe
 xcore inp inn outp outn e1 e2 vrc range vcc 0 gs_core
-xtail e1 e2 iref ibias pd vcc 0 gs_tail
-xcmfb inp inn outp outn vrc ctl gate ibias pd vcc 0 gs_cmfb
+xtail e1 e2 iref ibias track pdlate vcc 0 gs_tail
+xcmfb inp inn outp outn vrc ctl gate ibias track pd pdlate vcc 0 gs_cmfb
 
 * Tian probe: voltage injection in series, current injection into the gate side
 vinject gate ctl dc 0 ac 1
@@ -32,6 +32,10 @@ rsrcn cm inn 50
 rload outp outn 100
 cpad1 outp 0 50f
 cpad2 outn 0 50f
+
+* A 1 Gohm shunt on every node keeps the soft-start and tracking nodes defined while the
+* operating point is found, at about a nanoampere per node.
+.option rshunt=1e9
 
 .control
 ac dec 20 1k 30g

@@ -34,6 +34,10 @@ cpad2 outn 0 50f
 .nodeset v(outp)=1.45 v(outn)=1.45 v(inp)=1.4 v(inn)=1.4 v(xdut.e1)=0.6 v(xdut.e2)=0.6
 .nodeset v(xdut.vrc)=2.45 v(xdut.ctl)=1.0 v(xdut.xtail.base)=0.89 v(xdut.xtail.tap)=1.3
 
+* A 1 Gohm shunt on every node keeps the soft-start and tracking nodes defined while the
+* operating point is found, at about a nanoampere per node.
+.option rshunt=1e9
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -29,6 +29,10 @@ rload outp outn 100 noisy=0
 cpad1 outp 0 50f
 cpad2 outn 0 50f
 
+* A 1 Gohm shunt on every node keeps the soft-start and tracking nodes defined while the
+* operating point is found, at about a nanoampere per node.
+.option rshunt=1e9
+
 .control
 noise v(outp,outn) vsig lin 1 1g 1g
 setplot noise1

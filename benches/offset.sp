@@ -37,6 +37,15 @@ cpad2 outn 0 50f
 * source stepping, while the same draws converge in a second from here.
 .nodeset v(outp)=1.45 v(outn)=1.45 v(inp)=1.4 v(inn)=1.4 v(xdut.e1)=0.6 v(xdut.e2)=0.6
 .nodeset v(xdut.vrc)=2.45 v(xdut.ctl)=1.0 v(xdut.xtail.base)=0.89 v(xdut.xtail.tap)=1.3
+.nodeset v(xdut.xtail.soft)=0 v(xdut.pdlate)=0 v(xdut.xcmfb.hdoff)=0 v(xdut.xcmfb.trackg)=1.0 v(xdut.track)=0.9
+.nodeset v(xdut.xtail.trkc)=0.6 v(xdut.xcmfb.nbias)=0.9 v(iref)=1.81 v(xdut.xtail.refc)=0.74 v(xdut.ibias)=1.59
+
+* The soft-start node is held by a 7 uA pull-down alone, and where Newton's steps took it
+* high, XMsoft starved the reference and some draws found no operating point in minutes.
+* A 1 Gohm shunt on every node keeps it defined, at about a nanoampere per node, and the
+* guesses above for the power-down, soft-start and tracking nodes took the last such draw
+* (seed 22, high range, 27 C, with the drawn loop) from no operating point to 14 s.
+.option rshunt=1e9
 
 .control
 dc vsweep 0 60m 0.1m

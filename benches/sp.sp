@@ -28,6 +28,10 @@ v4 port4 0 dc 0 ac 1 portnum 4 z0 50
 cblock3 outp port3 1
 cblock4 outn port4 1
 
+* A 1 Gohm shunt on every node keeps the soft-start and tracking nodes defined while the
+* operating point is found, at about a nanoampere per node.
+.option rshunt=1e9
+
 .control
 sp dec 40 100meg 32g
 set wr_singlescale

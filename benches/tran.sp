@@ -29,7 +29,9 @@ rload outp outn 100
 cpad1 outp 0 50f
 cpad2 outn 0 50f
 
-.option method=gear reltol=1e-4
+* A 1 Gohm shunt on every node keeps the soft-start and tracking nodes defined while the
+* operating point is found, at about a nanoampere per node.
+.option method=gear reltol=1e-4 rshunt=1e9
 .tran 2p 12n 0 2p
 
 * transducer gain over the last five periods, 2 Vout / Vsource as for S21

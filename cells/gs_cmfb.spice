@@ -1,17 +1,40 @@
 * Common-mode loop of the gain stage
-.subckt gs_cmfb inp inn outp outn vrc ctl gate ibias pd vcc gnd
+.subckt gs_cmfb inp inn outp outn vrc ctl gate ibias track pd pdlate vcc gnd
 
-* power-down buffer
+* power-down sequence
+* Going down, the steering and both headers turn off first, and the tails (pdlate) only once
+* the main header's gate is high, so nothing lifts the collectors after the tails are off.
+* Coming up, the tails start their soft start at once. The main header's gate is pulled down
+* by a tenth of the loop's bias (nbias), which follows the tails, so it comes on over several
+* hundred ns and never ahead of them.
 XMINV1N enable pd gnd gnd sg13_hv_nmos w=4u l=0.45u
 XMINV1P enable pd vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
-* The header must come on after the tails on release, or the outputs reach vrc with the pair
-* still off and the first tail current pulls the emitters down under them. The pull-down
-* is therefore weak (about 100 ns), the pull-up strong so the header goes off with the tails.
-XMINV2N powerdown enable gnd gnd sg13_hv_nmos w=1u l=5u
-XMINV2P powerdown enable vcc vcc sg13_hv_pmos w=16u l=0.4u ng=4
+XMINV2N hdoff enable hdslow gnd sg13_hv_nmos w=2u l=0.45u
+XMINV2B hdslow nbias gnd gnd sg13_hv_nmos w=2u l=1u ; 10 uA
+XMINV2P hdoff enable vcc vcc sg13_hv_pmos w=16u l=0.4u ng=4
+XMSENSEN hdon hdoff gnd gnd sg13_hv_nmos w=1u l=2u ; high threshold, senses the header off
+XMSENSEP hdon hdoff vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
+XMTSENSEN trkon trackg gnd gnd sg13_hv_nmos w=1u l=2u
+XMTSENSEP trkon trackg vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
+XMNORN1 pdlate enable gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMNORN2 pdlate hdon gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMNORN3 pdlate trkon gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMNORP1 pdlate enable norm1 vcc sg13_hv_pmos w=6u l=0.4u
+XMNORP2 norm1 hdon norm2 vcc sg13_hv_pmos w=6u l=0.4u
+XMNORP3 norm2 trkon vcc vcc sg13_hv_pmos w=6u l=0.4u
 
-* load header
-XMHEAD vrc powerdown vcc vcc sg13_hv_pmos w=1600u l=0.4u ng=320 ; 45 mV at 2 x 4.4 mA, ss_hot
+* load headers
+* XMHEAD is the low-drop switch. XMTRACK is gated from a replica that gs_tail loads with twenty
+* more tail units (track), so it sources at most about 1.6 times the tail current, whatever
+* that current is at the moment. While the tails come up and XMHEAD is still off, the
+* collectors can then neither saturate nor rise far above the bases.
+XMHEAD vrc hdoff vcc vcc sg13_hv_pmos w=1600u l=0.4u ng=40 ; 45 mV at 2 x 4.4 mA, ss_hot
+* In power-down XMTRACKEN lets go of the tail units first, so the gate can rise while they
+* still conduct.
+XMTRACK vrc trackg vcc vcc sg13_hv_pmos w=780u l=0.4u ng=39 ; 13 replicas, 26 mA at 2 mA
+XMREPLICA trackg trackg vcc vcc sg13_hv_pmos w=60u l=0.4u ng=3 ; 2 mA below 1.8 V, ss at 2.375 V
+XMTRACKEN trackg enable track gnd sg13_hv_nmos w=40u l=0.45u ng=8
+XMTRACKOFF trackg enable vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
 
 * steering sources
 * The error amplifier loses most of its gain below about 0.7 V on ctl, so the devices are
@@ -62,7 +85,7 @@ XMCOPY1 nbias ibias vcc vcc sg13_hv_pmos w=8u l=1u
 XMCOPY2 nbias ibias vcc vcc sg13_hv_pmos w=8u l=1u
 XMDIODE1 nbias nbias gnd gnd sg13_hv_nmos w=2u l=1u
 XMDIODE2 nbias nbias gnd gnd sg13_hv_nmos w=2u l=1u
-XMBIASOFF nbias powerdown gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMBIASOFF nbias pdlate gnd gnd sg13_hv_nmos w=1u l=0.45u
 
 * offset sink, 20 uA
 XMOFFSET1 cmout nbias gnd gnd sg13_hv_nmos w=2u l=1u

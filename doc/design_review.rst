@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by reading and hand calculation. Their findings D1 to D10 are below, each with the fix that went into the plan and the test or run that covers it now. Three changes made while the first circuit was brought up (the neutralization capacitors, 80 tail units per side, Re in rppd without a segment in its switch branch) went through the same kind of review afterwards. Its findings are R1 to R3. A third review tried the first circuit as a new user would, outside CI, before the core was drawn. Its findings are F1 to F9. F10 and F11 are our own from the drawn core, and F12 from the model.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by reading and hand calculation. Their findings D1 to D10 are below, each with the fix that went into the plan and the test or run that covers it now. Three changes made while the first circuit was brought up (the neutralization capacitors, 80 tail units per side, Re in rppd without a segment in its switch branch) went through the same kind of review afterwards. Its findings are R1 to R3. A third review tried the first circuit as a new user would, outside CI, before the core was drawn. Its findings are F1 to F9. F10 and F11 are our own from the drawn core, and F12 from the model. A fourth review read the drawn core, the model and the datasheet and found F13 to F18.
 
 The state column names the run that shows it. "signoff run" is ``signoff run signoff/gainstage.toml`` at the five sign-off corners, the run that ``make check`` makes, in which the core is simulated from its capacitance-only extraction. The other blocks are schematics.
 
@@ -86,7 +86,7 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - risk to a binding row on the extracted core
      - The extracted outp-inn and outp-inp couplings printed by make couplings, and the capacitors rebalanced on the extraction (7.35 um, 1.09 times Ccb).
      - rollett_k on the extracted core, and at the crossings
-     - Met at the five corners (k_min 1.093). Open at the crossing fast_slowpass, where the MIM and HBT corners part and k is 0.872 (high range) and 0.984 (low range) on the fourth drawing. Listed in signoff/pending.
+     - Met at the five corners (k_min 1.073 with the sixth drawing and the loop drawn, signoff run). Open at the crossing fast_slowpass, where the MIM and HBT corners part and k is 0.855 (high range) and 0.970 (low range) on the sixth drawing, against 0.872 and 0.984 on the fourth, because the output spines on Metal5 took some same-side coupling away and left relatively more neutralization. Listed in signoff/pending.
    * - R3
      - The 80 tail units put about 262 fF on each emitter, and in the review's reduced model the common-mode Rollett k falls below 1 from 5 GHz to 80 GHz, so the common mode is only conditionally stable.
      - risk, no row measures it
@@ -151,8 +151,8 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - The collector lines of the drawn array carry up to 2 mA per um of Metal1, against the 1 mA/um of the kit's tech LEF.
      - a reliability limit that no check measures
      - Fourth drawing: each row takes Rc's share from the right and the steering current from the left, and each segment of the line is as wide as the larger of the two at 1 mA/um (0.32 um to 1.4 um), for about 2.5 fF per output and 0.07 dB of S22 at ss_hot.
-     - the layout script's widths against the steering currents of signoff run; signoff does not check electromigration
-     - Met by construction at 1 mA/um for the current split estimated by hand (design notes). No extraction or check confirms it.
+     - the layout script's table of every current-carrying wire with its greatest current over the corners, held by tests/test_layout_density.py; signoff does not check electromigration
+     - Met: every wire of the core within the tech LEF's density, worst at 100 % (layout script's table, its test in make check). The currents come from the script's own resistor solve at both steering extremes, not from an extraction.
    * - F11
      - Magic's RC extraction puts every npn13G2 terminal of the array on its port node, so the 15.9 ohm base lines and 14.7 ohm collector lines of each row are in neither extraction. A hand ladder of those lines put the second drawing at 6.6 GHz of bandwidth and S11 of -9.5 dB at ss_hot.
      - a bench measures the wrong circuit
@@ -165,5 +165,41 @@ The state column names the run that shows it. "signoff run" is ``signoff run sig
      - A tanh whose knee is sharpened by a fitted exponent, fitted up to the output's peak, and the output common mode made to follow the input's with a fitted slope.
      - model bench at every corner (fit residual), make compression (model against transistors at three amplitudes)
      - Met to the 1 dB point: 0.3 % rms fit error, and the model within 0.12 dB of the transistors at tt at 50 mV and 250 mV. At 800 mV it reads 0.8 dB to 1.4 dB low (doc/compression.md), which the datasheet states.
+   * - F13
+     - Powering down in the high range took the pair's collector-emitter voltage to 1.555 V at ss_cold with 2.625 V, because the tails took pd directly and went off about 1 ns before the header and the steering sources. The modes bench powered down only in the low range.
+     - breaks a limit that holds throughout
+     - gs_cmfb orders the power-down: the inverted pin turns the steering and both headers off, and the tails' own power-down (pdlate) rises only once both header gates are high. The modes bench powers down, releases and ramps the supply in each range and changes the range while powered down both ways.
+     - vce_enabled and vce_powerdown at every corner at 2.375 V and 2.625 V (signoff run)
+     - Met: at most 1.240 V enabled and 1.166 V powered down (signoff run, extracted).
+   * - F14
+     - On each release the tails came on about 100 ns before the header, so the pair saturated, the output common mode fell to about 0.15 V, the input common mode to about 1.1 V, and each side of the source gave 5 mA to 6 mA.
+     - a transition that harms the parts around the block
+     - A soft start of the tail reference (about 100 ns), a tracking header whose gate comes from a replica sunk by twenty more tail units, so it sources at most about 1.6 times the tail current, and the main header pulled on by a tenth of the loop's bias. Eleven attempts are recorded in the design notes.
+     - the modes bench's release rows of the project's own (pair Vce, input common mode, source current, output common mode 300 ns after release) at every corner at both supplies
+     - Met but one: pair at least 0.38 V, input common mode within 73 mV, output common mode 1.434 V or more 300 ns after release. The source current reaches 1.03 mA on release at ff_cold and 1.81 mA on start-ups after the bench's 200 ns supply gap, against 1 mA, and stays in signoff/pending.
+   * - F15
+     - The core's 1 um Metal4 collector spines carried the whole steering current from the pins at their top, up to 4.5 mA against 2 mA/um.
+     - a reliability limit that no check measures
+     - Output ports placed where the steering current divides, spines 1.4 um about the port, Rc feeds and heads widened, every wire sized from the script's own current solve.
+     - the layout script's current table and tests/test_layout_density.py
+     - Met: every wire within its layer's density, worst 100 % (collector lines by design).
+   * - F16
+     - The two emitter paths differed, 188 mohm from the e1 units to the port against 133 mohm for e2, a fixed 0.44 mV at the pins that no row sees.
+     - a systematic offset that no row sees
+     - e1's port drawn as the turned image of e2's, on a TopMetal1 bus above the array.
+     - the script's estimates, held within 5 mohm by tests/test_layout_density.py; the offset bench at tt on an RC extraction of the core with zero mismatch
+     - Met: 133 mohm on both sides. On the RC extraction of the sixth drawing the whole circuit's offset with no mismatch is -0.070 mV at the pins in the low range and -0.034 mV in the high range (0.18 mV and 0.27 mV referred to the source), against 0.1 mV.
+   * - F17
+     - S22 at ss_hot was -10.12 dB on the capacitance-only extraction and -9.68 dB on the RC extraction, and the Rollett k 0.872 at the crossing fast_slowpass. About 390 fF sat on each output at 5 GHz, 76 fF of it steering drains.
+     - a binding row at its limit, and a stability miss at a crossing
+     - The loop drawn with its steering drains on TopMetal buses (43 fF of drains and 15 fF of wiring per output, where the schematic's junction areas gave 69 fF), the estimates between the blocks revised to the floor plan, and the core's output spines on Metal5 (sixth drawing). Four attempts are recorded in the design notes, with the output capacitance by group before and after (make output-capacitance).
+     - sp at every corner (signoff run), the RC extraction at ss_hot, make crossings
+     - Met but one: S22 -10.62 dB worst on the capacitance-only extraction (ss_hot, high), -10.04 dB on the RC extraction at ss_hot, S11 -11.49 dB and 9.11 GHz at ss_hot (signoff run). The Rollett k at fast_slowpass is still 0.855 (high range) and 0.970 (low), listed in signoff/pending (make crossings, doc/crossings.md).
+   * - F18
+     - doc/compression.md called the fundamental's amplitude an output peak, and the power-down current counted the emitter bleed, which the inputs give, as supply current.
+     - a figure users read differently
+     - The column names the fundamental, and the modes bench prints the power-down current from the supply and from the inputs apart.
+     - the records and the datasheet
+     - Met.
 
 Other cases that the second review worked through held: the neutralization at the locked corners (MIM and HBT corners move together there), the MIM's own mismatch (about 0.1 fF) and bottom-plate capacitance (about 2 fF), the tail headroom at ss_cold, the reference loop's phase margin (56 degrees at ff_cold, more elsewhere) and the noise of the NMOS switch in .noise (about 4kTR, no negative noise).

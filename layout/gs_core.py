@@ -1,19 +1,13 @@
 #!/usr/bin/env python3
 """Layout of gs_core from the kit's PCells."""
 
-import math
-import os
 import re
 import sys
-from collections import defaultdict
+from collections import defaultdict, namedtuple
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
-sys.path += [str(TECH / "klayout/python"), str(TECH / "klayout/python/pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+import numpy
+from common import DENSITY, METALS, ROOT, SHORT, TECH, TECH_LEF, Drawing, Mos, Resistor, db, line_width, um
 
 OUTPUT = ROOT / "build/gds/gs_core.gds"
 
@@ -40,13 +34,10 @@ CENTRE_X = (COLUMNS - 1) * PITCH_X / 2
 BAND = (-0.925, -0.785, 0.925, 0.77)        # the PCell's emitter Metal2, about the unit's centre
 # Each row's base and collector lines widen the PCell's bars on Metal1, from the row's centre line.
 # A collector row takes Rc's share of its current from the right and the steering current from the
-# left, where the output port is, so the line is narrowest where the two meet. Its width follows the
-# worst of both over the corners at the tech LEF's 1 mA/um for Metal1.
+# left, where the output port is, so the line is narrowest where the two meet. Each stretch is as wide
+# as the worst current through it over the corners needs (see the currents below).
 BASE_LINE = (-1.42, -1.03)      # 0.24 um below the emitters' Metal2 for M2.e
 COLLECTOR_BOTTOM = 1.01
-COLLECTOR_DENSITY = 1.0         # mA/um
-UNIT_CURRENT = 0.2              # mA
-STEERING_SHARE = (0.6, 1.12)    # mA a row from the left: a quarter of 2.4 mA (ff_cold) to 4.5 mA (ss_cold)
 LINE_END = 1.6                  # left end of the lines on Metal1, clear of the dummy column's bars
 EMITTER_BAND = 0.4              # half height of the Metal5 that joins a row's emitters
 EMITTER_SHIELD = 0.1            # half height of the Metal1 that joins them as well
@@ -62,21 +53,45 @@ TIE_GAP, TIE_W = 0.56, 1.0
 TIES = (RING[0] - TIE_GAP - TIE_W, RING[1] - TIE_GAP - TIE_W, RING[2] + TIE_GAP + TIE_W, RING[3] + TIE_GAP + TIE_W)
 GROUND = (TIES[0] + 0.08, TIES[1] + 0.08, TIES[2] - 0.08, TIES[3] - 0.08)
 DUMMY_STRAP = 0.3               # half width of the Metal1 that grounds each dummy column
+# A grounded Metal1 line over the shared tie ring between two rows of the same side keeps the lower row's
+# collector line off the upper row's base line, which would add to the pair's own collector-base capacitance.
+# Between rows of opposite sides that coupling adds to the neutralization instead, so those stay open.
+ROW_SHIELD = (3.1, 3.5)
 
-# Spines on Metal4 over the left dummy column, which the row lines reach on Metal2. Each collector spine
+# Spines on Metal5 over the left dummy column, which the row lines reach on Metal2. Each collector spine
 # runs beside the other side's base spine, not its own. The collectors take their current from Rc on
 # the right and give their signal to the load and the feedback on the left, so every row has a left tap.
+# On Metal4 the spines sat a level closer to the Metal2 runs and Metal3 tracks that cross under them.
+SPINE_LAYER = "M5"
 SPINES = {"outp": (LINE_END + 1.0, LINE_END + 2.0), "inn": (LINE_END - 2.0, LINE_END - 1.0),
           "inp": (LINE_END - 5.0, LINE_END - 4.0), "outn": (LINE_END - 8.0, LINE_END - 7.0)}
 RIGHT_END = (COLUMNS - 1) * PITCH_X - LINE_END
-# The collector spines keep their Metal2 clear of the right dummy column's emitters.
-RIGHT_SPINES = {"outn": (RIGHT_END + 2.9, RIGHT_END + 4.9), "outp": (RIGHT_END + 7.4, RIGHT_END + 9.4)}
+# Rc's spines: outn's on Metal4 over the lines' right ends, which reach it straight up, and outp's on Metal5
+# over the right dummy column, which its rows reach on a short Metal2 run. Each is clear of the last unit's
+# emitter stack and of the other spine's cuts. outp's is on Metal5 to keep it a level further from outn's spine
+# and from outn's Metal3 bands that pass under it to Rc.
+RIGHT_SPINE_W = 1.6
+RIGHT_SPINE_LAYER = {"outn": "M4", "outp": "M5"}
+RIGHT_SPINES = {"outn": (RIGHT_END - 2.8, RIGHT_END - 2.8 + RIGHT_SPINE_W),
+                "outp": ((COLUMNS - 1) * PITCH_X - 0.4, (COLUMNS - 1) * PITCH_X - 0.4 + RIGHT_SPINE_W)}
+RIGHT_RUN = 0.8                 # height of a collector row's Metal2 run to outp's spine
 # The via stacks at the spines reach 1 um past each side of the spine, a third of the way to the next one,
 # except towards the feedback column. Within the spine's own width they held two cuts a level, 14 ohm on
 # each row's feed, which is more than a whole base line adds.
 SPINE_REACH = 1.0
+# A base row's stack from Metal2 up to its spine reaches below the line for a second row of cuts, which makes up
+# for the level that the Metal5 spines add.
+BASE_STACK_DROP = 0.48
+# A collector row's stack reaches less far and its Metal2 run is narrower, because the outputs pay more for
+# capacitance than for resistance.
+COLLECTOR_REACH = 0.3
+FEED_RUN = 0.6                  # height of a collector row's Metal2 run between its cuts
 FEED_LENGTH = 3.0               # Metal1 to Metal2 cuts at the left end of a line that runs on to its spine
-LEFT_TAP = 1.2                  # height of a collector line's left end, for the steering share
+LEFT_TAP = 1.25                 # height of a collector line's left end, for the steering share
+MIN_LINE = 0.24
+# The left collector spines are wider about the same centre line next to their ports, where they carry
+# the steering current of more than one row.
+COLLECTOR_SPINE = 1.4
 
 # Bottom block: Re, the Re switch and the emitter buses
 CORE_BOTTOM = -37.0
@@ -94,6 +109,10 @@ E1_PAD = (-17.53, -12.6)        # e1's Metal1, from the RSWB tops to under the R
 E2_BOTTOM = (CORE_BOTTOM, -32.5)
 STRIP_BOTTOM = {"A": E1_BUS[0], "B": CORE_BOTTOM}
 TM1_STRIP_BOTTOM = -3.4         # the A strips' TopMetal1 stops short of e2's bus, the B strips' runs into it
+# The array turned by 180 degrees about its centre is itself with the sides swapped, so e1's port is placed as
+# e2's turned: a TopMetal1 bus above the array. The A strips still run on down to Re and the switches.
+ARRAY_MIDDLE = (ROWS - 1) * PITCH_Y / 2
+E1_TOP = (2 * ARRAY_MIDDLE - E2_TOP[1], 2 * ARRAY_MIDDLE - E2_TOP[0])
 LANDING_W = 2 * PITCH_X - STRIP_W - 2.0     # up to TM2.b from the other side's strip
 RE_Y = -11.7
 UNIT_GAP = 1.0                  # between rppd bodies: EXTBlock, SalBlock and pSD spacing
@@ -115,6 +134,9 @@ RT_Y = RF_TRACKS["inn"][1] + 0.8
 # CN1 (inn over outp) beside the spines and CN2 (inp over outn) beyond it, their top plates down to Rf's tracks
 CN_Y = RT_Y + RT_L + 2.8
 CN_X = {"A": BLOCK_RIGHT - 0.6 - CN_SIDE, "B": BLOCK_RIGHT - 0.6 - CN_SIDE - (CN_SIDE + 1.2 + 1.5)}
+# CN2's bottom plate reaches outn's spine on Metal4 under CN1, 2 um below CN1's plate. At 1 um below it coupled
+# the outputs by 0.4 fF, and further down it would run over inn's landing.
+CN2_LEAD = (-3.0, -2.0)
 CN_TAB = 1.64                   # TopMetal1 from each top plate down to its track
 CN_LANDING = 2.4                # Metal3 under each tab, up from its track, for three TopVia1 cuts
 # Offsets within each branch, from the bottom of its lower Rs
@@ -130,10 +152,13 @@ HEAD_REACH = 0.45
 STRAP_INSET = 0.05              # of the Metal2 strap, from each side of the head
 SEL_RISER = (LEFT_TIES[0][0] - 1.4, LEFT_TIES[0][0] - 0.8)
 
-# Collector loads turned on their side, right of the collector spines, from the bottom of the lowest unit
+# Collector loads turned on their side, right of the pair's ring, from the bottom of the lowest unit
 RC_Y = 7.0
-RC_GAP = 1.5                    # from the outer spine to the nearer units' heads
-RC_STRAP = 2.0                  # height of each unit's Metal2 to its spine: 4 mA
+RC_GAP = 1.5                    # from the ring's ties to the nearer units' heads
+# The nearer units' heads reach their spines on Metal3. Metal2 and Metal3 over each head's whole length take its
+# current to the band, which is narrower to keep the outn bands' overlap with outp's spine small.
+HEAD_COVER = 0.6
+RC_BAND = 1.8
 
 # Gate buffer, below the feedback column
 BUFFER_Y = {"n": -33.0, "p": -25.0}
@@ -142,134 +167,39 @@ SEL_Y = (-28.0, -27.4)
 SEL_DROP = SWITCH_LEFT - 3.0
 GROUND_SPINE = (-10.0, -9.2)
 
+# Currents at the operating point, in mA. The steering figures are the modes bench's isteer1_ma and isteer2_ma
+# on the extracted core (signoff sim signoff/gainstage.toml modes, every corner).
+TAIL = 8.0                      # each side's tail of 80 units, shared by its 40 pair units
+UNIT_CURRENT = TAIL / PAIR_UNITS
+STEERING = (2.1, 4.9)           # into each output port, ff_cold to ss_hot
+# The outputs sit about 50 mV above the inputs, so each output also feeds Rf (339 ohm) and, in the low range,
+# the Rf branch (472 ohm). Rc supplies the tail and this less the steering current.
+RF_CURRENT, RF_BRANCH_CURRENT = 0.15, 0.11
+# Re and its switch carry nothing at balance. We hold them to the whole tail, which a held input steers
+# through them, and each switch branch to half of it.
+RE_CURRENT = TAIL
+
 SIDE_NETS = {"A": ("inp", "outp", "e1"), "B": ("inn", "outn", "e2")}
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-SHORT = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5", "TM1": "TopMetal1",
-         "TM2": "TopMetal2"}
-
-# Pitch of each cut, by its bottom layer; Via1 to Via4 use the array spacing of V1.b1
-VIA_PITCH = {"GatPoly": 0.36, "Activ": 0.36, "Metal1": 0.48, "Metal2": 0.48, "Metal3": 0.48, "Metal4": 0.48,
-             "Metal5": 0.84, "TopMetal1": 1.96}
-
-
-def um(value):
-    return f"{value:.6g}u"
-
-
-def snap(value):
-    return round(value * 200) / 200
+Feed = namedtuple("Feed", "tag run height span row")
 
 
 # Drawing
 
-class Core:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("gs_core")
-        self.variants = {}
-        self.drawn = defaultdict(list)      # (net, layer): boxes
-        self.fills = defaultdict(list)      # (tag, bottom layer): via arrays
+class Core(Drawing):
+    def __init__(self, line_widths):
+        super().__init__("gs_core")
+        self.line_widths = line_widths      # of each collector line's stretches, from column 1 to Rc
         self.taps = defaultdict(list)       # net: y spans where its spine is reached
         self.right_taps = defaultdict(list)
         self.collector_rows = defaultdict(list)
         self.ports = {}                     # net: height of its label on the left spine
-        self.feeds = defaultdict(list)      # (end, net): (cut tag, Metal2 run, height) of each row's feed
-
-    def variant(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise RuntimeError(f"the kit has no PCell {name}")
-            self.variants[key] = cell
-        return self.variants[key]
-
-    def place(self, cell, x, y, columns=1, rows=1, pitch=0.0):
-        # A transformation from two integers would be a rotation code and a mirror flag.
-        shift = db.DTrans(db.DVector(float(x), float(y)))
-        if columns == 1 and rows == 1:
-            self.top.insert(db.DCellInstArray(cell.cell_index(), shift))
-        else:
-            self.top.insert(db.DCellInstArray(cell.cell_index(), shift, db.DVector(pitch, 0), db.DVector(0, pitch),
-                                              columns, rows))
+        self.feeds = defaultdict(list)      # (end, net): Feed of each row
+        self.loads = defaultdict(list)      # net: (Metal3 band, nearer unit, farther unit) of each Rc string
 
     def array(self, cell, x, y, columns, rows, pitch_x, pitch_y):
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)), db.DVector(pitch_x, 0),
                                           db.DVector(0, pitch_y), columns, rows))
-
-    def layer(self, name):
-        return self.layout.layer(*LAYERS[SHORT.get(name, name)])
-
-    def rect(self, layer, x1, y1, x2, y2, net=None):
-        layer = SHORT.get(layer, layer)
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layer(layer)).insert(box)
-        if net:
-            self.drawn[net, layer].append(box)
-        return box
-
-    def stack(self, layers, x1, y1, x2, y2, net=None):
-        for layer in layers:
-            self.rect(layer, x1, y1, x2, y2, net)
-
-    def label(self, layer, text, x, y):
-        number, _ = LAYERS[SHORT.get(layer, layer)]
-        self.top.shapes(self.layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-    def enclosures(self, bottom, top):
-        """A single cut's via_stack, and the half sizes of its bottom and top metal."""
-        cell = self.variant("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
-        sizes = []
-        for name in (bottom, top):
-            box = db.Region(cell.begin_shapes_rec(self.layer(name))).bbox().to_dtype(self.layout.dbu)
-            sizes.append((box.width() / 2, box.height() / 2))
-        return cell, sizes
-
-    def vias(self, bottom, top, box, top_box=None, tag=None):
-        """Fill box with cuts from bottom up to top; top_box, where given, bounds the top metal instead."""
-        lower, upper = SHORT.get(bottom, bottom), SHORT.get(top, top)
-        chain = [lower] + METALS[METALS.index("Metal1") if lower in ("GatPoly", "Activ") else METALS.index(lower) + 1:]
-        chain = chain[:chain.index(upper) + 1]
-        for low, high in zip(chain, chain[1:]):
-            high_box = top_box if top_box is not None and high == upper else box
-            cell, ((bx, by), (tx, ty)) = self.enclosures(low, high)
-            pitch = VIA_PITCH[low]
-            x_min, x_max = max(box[0] + bx, high_box[0] + tx), min(box[2] - bx, high_box[2] - tx)
-            y_min, y_max = max(box[1] + by, high_box[1] + ty), min(box[3] - by, high_box[3] - ty)
-            if x_max < x_min - 1e-9 or y_max < y_min - 1e-9:
-                raise RuntimeError(f"no room for a {low} to {high} cut in {box}")
-            columns = int(math.floor((x_max - x_min) / pitch + 1e-9)) + 1
-            rows = int(math.floor((y_max - y_min) / pitch + 1e-9)) + 1
-            x0 = snap((x_min + x_max) / 2 - (columns - 1) * pitch / 2)
-            y0 = snap((y_min + y_max) / 2 - (rows - 1) * pitch / 2)
-            self.place(cell, x0, y0, columns, rows, pitch)
-            # Cover the array on both metals, so that the pads of neighbouring cuts leave no slivers.
-            x1, y1 = x0 + (columns - 1) * pitch, y0 + (rows - 1) * pitch
-            self.rect(low, x0 - bx, y0 - by, x1 + bx, y1 + by)
-            self.rect(high, x0 - tx, y0 - ty, x1 + tx, y1 + ty)
-            if tag:
-                self.fills[tag, low].append((x0, columns, rows, pitch))
-
-    def cuts(self, tag, level, x1=-1e9, x2=1e9):
-        """Cuts of a tagged fill whose centres lie between x1 and x2."""
-        return sum(rows * sum(1 for column in range(columns) if x1 <= x0 + pitch * column <= x2)
-                   for x0, columns, rows, pitch in self.fills[tag, level])
-
-
-class Resistor:
-    """An rppd unit with its origin at the lower left corner of the body."""
-
-    def __init__(self, core, x, y, w, l):
-        core.place(core.variant("rppd", w=um(w), l=um(l)), x, y)
-        self.x, self.y, self.w, self.l = x, y, w, l
-        self.bottom = (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13)
-        self.top = (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
 
 
 class Turned:
@@ -281,50 +211,6 @@ class Turned:
         self.x, self.y, self.w, self.l = x, y, w, l
         self.left = (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02)
         self.right = (x + l + 0.13, y + 0.02, x + l + 0.43, y + w - 0.02)
-
-
-class Mos:
-    """An nmosHV or pmosHV with its fingers joined by a poly bar under a Metal1 gate line."""
-
-    BAR = 0.56
-
-    def __init__(self, core, kind, x, y, w, l, fingers, gate_side, gate_net=None, gate_extend=(0.0, 0.0), widen=True):
-        name = {"n": "nmosHV", "p": "pmosHV"}[kind]
-        core.place(core.variant(name, w=um(w), ws=um(w / fingers), l=um(l), ng=fingers), x, y)
-        self.core, self.x, self.y = core, x, y
-        self.finger = w / fingers
-        self.pitch = round(l + 0.38, 3)
-        self.strips = [x + 0.15 + self.pitch * m for m in range(fingers + 1)]
-        self.width = self.pitch * fingers + 0.3
-        poly_left, poly_right = x + 0.34, x + 0.34 + self.pitch * (fingers - 1) + l
-
-        # The PCell draws no gate contact.
-        if gate_side == "bottom":
-            bar = (poly_left, y - 0.18 - self.BAR, poly_right, y - 0.18)
-        else:
-            bar = (poly_left, y + self.finger + 0.18, poly_right, y + self.finger + 0.18 + self.BAR)
-        core.rect("GatPoly", *bar)
-        middle = (bar[1] + bar[3]) / 2
-        self.gate = (poly_left - gate_extend[0], middle - 0.2, poly_right + gate_extend[1], middle + 0.2)
-        core.rect("M1", *self.gate, net=gate_net)
-        core.vias("GatPoly", "M1", bar)
-        oxide = 0.27 if kind == "n" else 0.62
-        core.rect("ThickGateOx", x - oxide, min(bar[1], y) - oxide, x + self.width + oxide,
-                  max(bar[3], y + self.finger) + oxide)
-
-        # source and drain strips widened for Via1
-        if widen:
-            for centre in self.strips:
-                core.rect("M1", centre - 0.15, y, centre + 0.15, y + self.finger)
-
-    def strip(self, index, net, reach=None):
-        """Via1 up a source or drain strip, and a Metal2 finger over it that reaches to the height reach."""
-        centre = self.strips[index]
-        self.core.vias("M1", "M2", (centre - 0.15, self.y, centre + 0.15, self.y + self.finger))
-        low, high = self.y, self.y + self.finger
-        if reach is not None:
-            low, high = min(low, reach), max(high, reach)
-        self.core.rect("M2", centre - 0.25, low, centre + 0.25, high, net=net)
 
 
 def column_x(column):
@@ -352,15 +238,21 @@ def draw_pair(core):
         low, high = y + BASE_LINE[0], y + BASE_LINE[1]
         core.rect("M1", LINE_END, low, last + 0.975, high, base)
         to_spine(core, base, low, high)
-        for x1, x2, width in collector_segments():
+        for x1, x2, width in collector_segments(core, collector):
             core.rect("M1", x1, y + COLLECTOR_BOTTOM, x2, y + COLLECTOR_BOTTOM + width, collector)
         low, high = y + COLLECTOR_BOTTOM, y + COLLECTOR_BOTTOM + width
         spine = RIGHT_SPINES[collector]
         tag = ("right", collector, y)
-        core.vias("M1", "M2", (RIGHT_END - 1.5, low, RIGHT_END, high), tag=tag)
-        core.rect("M2", RIGHT_END - 1.5, low, spine[1], high, collector)
-        core.vias("M2", "M4", (spine[0], low, spine[1], high), tag=tag)
-        core.feeds["right", collector].append((tag, (spine[0] + spine[1]) / 2 - (RIGHT_END - 0.75), high - low))
+        if spine[1] <= RIGHT_END:
+            core.vias("M1", "M4", (spine[0], low, spine[1], high), tag=tag)
+            run, run_height = 0.0, high - low
+        else:
+            run_height = min(high - low, RIGHT_RUN)
+            core.vias("M1", "M2", (RIGHT_END - 1.5, low, RIGHT_END, high), tag=tag)
+            core.rect("M2", RIGHT_END - 1.5, low, spine[1], low + run_height, collector)
+            core.vias("M2", RIGHT_SPINE_LAYER[collector], (spine[0], low, spine[1], high), tag=tag)
+            run = (spine[0] + spine[1]) / 2 - (RIGHT_END - 0.75)
+        core.feeds["right", collector].append(Feed(tag, run, run_height, (low, high), y))
         core.right_taps[collector].append((low, high))
         core.collector_rows[collector].append(y)
 
@@ -382,13 +274,26 @@ def draw_pair(core):
     draw_pair_ring(core)
 
 
-def collector_segments():
-    """Each stretch of a collector line, wide enough for the current that passes it from either end."""
-    for column in range(1, COLUMNS - 1):
+def collector_segments(core, net="outp"):
+    """Each stretch of a collector line, from the column's unit to the next one or to the line's right end.
+
+    outn's lines end under their spine, outp's run on to the Metal2 cuts at RIGHT_END.
+    """
+    end = min(RIGHT_END, RIGHT_SPINES[net][1])
+    for column, width in enumerate(core.line_widths, 1):
         x1 = column_x(column) - 0.925 if column == 1 else column_x(column)
-        x2 = column_x(column + 1) if column < COLUMNS - 2 else RIGHT_END
-        current = max(abs(share - UNIT_CURRENT * column) for share in STEERING_SHARE)
-        yield x1, x2, max(math.ceil(round(current / COLLECTOR_DENSITY, 6) * 100) / 100, 0.24)
+        x2 = column_x(column + 1) if column < COLUMNS - 2 else end
+        yield x1, x2, width
+
+
+def even_line_widths():
+    """Line widths for the steering current shared evenly among the rows, the first guess of the sizing loop."""
+    rows = len(PAIR_ROWS) // 2
+    widths = []
+    for column in range(1, COLUMNS - 1):
+        current = max(abs(steering / rows - UNIT_CURRENT * column) for steering in STEERING)
+        widths.append(line_width(current, "Metal1", MIN_LINE))
+    return widths
 
 
 def spine_pad(net):
@@ -397,20 +302,37 @@ def spine_pad(net):
     return x1 - (SPINE_REACH if net != "outn" else 0.0), x2 + SPINE_REACH
 
 
-def to_spine(core, net, low, high):
+def to_spine(core, net, low, high, row=None):
     """From a row line's left end to its spine: straight up where the line runs under it, else on Metal2."""
     spine, pad = SPINES[net], spine_pad(net)
+    run_height, bottom = high - low, low
+    if row is not None:
+        pad = (spine[0] - (COLLECTOR_REACH if net != "outn" else 0.0), spine[1] + COLLECTOR_REACH)
+        run_height = min(run_height, FEED_RUN)
+    else:
+        bottom = base_stack_bottom(net, low)
     tag = ("left", net, low)
     if spine[0] >= LINE_END + 1.0:
-        core.vias("M1", "M4", (pad[0], low, pad[1], high), tag=tag)
+        core.vias("M1", SPINE_LAYER, (pad[0], low, pad[1], high), tag=tag)
         run = 0.0
     else:
         core.vias("M1", "M2", (LINE_END, low, LINE_END + FEED_LENGTH, high), tag=tag)
-        core.rect("M2", pad[0], low, LINE_END + FEED_LENGTH, high, net)
-        core.vias("M2", "M4", (pad[0], low, pad[1], high), tag=tag)
+        core.rect("M2", pad[0], low, LINE_END + FEED_LENGTH, low + run_height, net)
+        core.vias("M2", SPINE_LAYER, (pad[0], bottom, pad[1], high), tag=tag)
         run = LINE_END + FEED_LENGTH / 2 - (spine[0] + spine[1]) / 2
-    core.feeds["left", net].append((tag, run, high - low))
-    core.taps[net].append((low, high))
+    core.feeds["left", net].append(Feed(tag, run, run_height, (low, high), row))
+    core.taps[net].append((bottom, high))
+
+
+def base_stack_bottom(net, low):
+    """The lower edge of a base row's stack, short of any feedback track that ends at or passes under the spine."""
+    pad, bottom = spine_pad(net), low - BASE_STACK_DROP
+    for other in ("inp", "inn", "outp", "outn"):
+        if spine_pad(other)[1] + 0.3 <= pad[0]:
+            continue
+        if any(track[0] < low and track[1] + 0.3 > bottom for track in (RS_TRACKS[other], RF_TRACKS[other])):
+            return low
+    return bottom
 
 
 def draw_pair_ring(core):
@@ -430,20 +352,35 @@ def draw_pair_ring(core):
               row_y(ROWS - 1) - 1.26, "gnd")
     core.label("M1", "gnd", GROUND[0] + 0.4, (GROUND[1] + GROUND[3]) / 2)
 
+    # ground between rows of one side
+    for index, (lower, upper) in enumerate(zip(PAIR_ROWS, PAIR_ROWS[1:]), 1):
+        if lower == upper:
+            y = row_y(index)
+            core.rect("M1", 0.0, y + ROW_SHIELD[0], column_x(COLUMNS - 1), y + ROW_SHIELD[1], "gnd")
+
 
 # Emitter strips and spines
 
+def port_path(side):
+    """Span of a side's strips from its outermost row to its port bus, TopMetal1 and TopMetal2 together."""
+    if side == "A":
+        return row_y(min(side_rows("A"))) - STRIP_W / 2, E1_TOP[1]
+    return E2_TOP[0], row_y(max(side_rows("B"))) + STRIP_W / 2
+
+
 def draw_strips(core):
-    """Each side's strips from its top row down to its buses under the array."""
+    """Each side's strips from its rows to its port bus, and on down to the buses of Re and the switches."""
     for side in "AB":
         emitter = SIDE_NETS[side][2]
-        top = row_y(max(side_rows(side))) + STRIP_W / 2
-        tm1_bottom = TM1_STRIP_BOTTOM if side == "A" else E2_TOP[0]
+        low, high = port_path(side)
+        tm1_bottom = TM1_STRIP_BOTTOM if side == "A" else low
         for column in STRIP_COLUMNS[side]:
             x1, x2 = column_x(column) - STRIP_W / 2, column_x(column) + STRIP_W / 2
-            core.rect("TM1", x1, tm1_bottom, x2, top, emitter)
-            core.rect("TM2", x1, STRIP_BOTTOM[side], x2, top, emitter)
-            core.vias("TM1", "TM2", (x1, tm1_bottom, x2, top), tag=("strip", side))
+            core.rect("TM1", x1, tm1_bottom, x2, high, emitter)
+            core.rect("TM2", x1, STRIP_BOTTOM[side], x2, high, emitter)
+            core.vias("TM1", "TM2", (x1, low, x2, high), tag=("strip", side))
+            if side == "A":
+                core.vias("TM1", "TM2", (x1, tm1_bottom, x2, low - FILL_GAP), tag=("reach", side))
 
             # landings widened away from the neighbouring strip of the other side
             if side == "A":
@@ -454,10 +391,11 @@ def draw_strips(core):
                 land = (x1, E2_BOTTOM[0], x1 + LANDING_W, E2_BOTTOM[1])
                 core.rect("TM2", *land, net=emitter)
                 core.vias("TM1", "TM2", land, tag=("land", side))
-    x = column_x(STRIP_COLUMNS["A"][0])
-    core.label("TM2", "e1", x, (E1_BUS[0] + E1_BUS[1]) / 2)
-    x = column_x(STRIP_COLUMNS["B"][0])
-    core.label("TM2", "e2", x, (E2_TOP[0] + E2_TOP[1]) / 2)
+    # e1's port bus, turned from e2's, whose bus is drawn with Re
+    strips = [column_x(column) for column in STRIP_COLUMNS["A"]]
+    core.rect("TM1", strips[0] - STRIP_W / 2, E1_TOP[0], strips[-1] + STRIP_W / 2, E1_TOP[1], "e1")
+    core.label("TM2", "e1", column_x(STRIP_COLUMNS["A"][-1]), (E1_TOP[0] + E1_TOP[1]) / 2)
+    core.label("TM2", "e2", column_x(STRIP_COLUMNS["B"][0]), (E2_TOP[0] + E2_TOP[1]) / 2)
 
 
 def draw_left_taps(core):
@@ -467,15 +405,19 @@ def draw_left_taps(core):
     the other rows would reach them over that row's whole line and the right spine, some 30 ohm.
     """
     for net in ("outp", "outn"):
-        # the port stays between the neutralization lead and its nearest row
-        low, high = core.taps[net][-1]
-        row = min(core.collector_rows[net], key=lambda y: abs(y + COLLECTOR_BOTTOM - (low + high) / 2))
-        core.ports[net] = (min(low, row + COLLECTOR_BOTTOM) + max(high, row + COLLECTOR_BOTTOM + LEFT_TAP)) / 2
+        # The port sits where the steering current divides, with as many rows above it as below, so that no
+        # stretch of the spine carries more than half of it.
+        taps = sorted((row + COLLECTOR_BOTTOM, row + COLLECTOR_BOTTOM + LEFT_TAP) for row in core.collector_rows[net])
+        middle = len(taps) // 2
+        if len(taps) % 2:
+            core.ports[net] = sum(taps[middle]) / 2
+        else:
+            core.ports[net] = (taps[middle - 1][1] + taps[middle][0]) / 2
 
         for row in core.collector_rows[net]:
             line = (row + COLLECTOR_BOTTOM, row + COLLECTOR_BOTTOM + LEFT_TAP)
             core.rect("M1", LINE_END, line[0], column_x(1), line[1], net)
-            to_spine(core, net, *line)
+            to_spine(core, net, *line, row)
 
             # a stack that ends closer to its own net's feedback track than M3.e allows is joined to it
             pad = spine_pad(net)
@@ -486,19 +428,31 @@ def draw_left_taps(core):
                     core.rect("M3", pad[0], line[0], pad[1], track[0], net)
 
 
+def wide_span(core, net):
+    """The stretch of a left collector spine between the row taps nearest its port on either side."""
+    port = core.ports[net]
+    taps = [feed.span for feed in core.feeds["left", net]]
+    below = max((tap for tap in taps if tap[1] <= port), default=None)
+    above = min((tap for tap in taps if tap[0] >= port), default=None)
+    return (below or (port, port))[0], (above or (port, port))[1]
+
+
 def draw_spines(core):
     for net, (x1, x2) in SPINES.items():
         low = min(y1 for y1, _ in core.taps[net])
         high = max(y2 for _, y2 in core.taps[net])
-        core.rect("M4", x1, low, x2, high, net)
-        # The collector ports sit beside the feedback column's taps, not at Rc: from there the collector lines'
-        # resistance would lie between the load and the feedback, which an RC extraction showed taking Rollett k
-        # below 1 from 17 GHz.
-        core.label("M4", net, (x1 + x2) / 2, core.ports.get(net, (low + high) / 2))
+        core.rect(SPINE_LAYER, x1, low, x2, high, net)
+        if net in core.ports:
+            middle, (bottom, top) = (x1 + x2) / 2, wide_span(core, net)
+            core.rect(SPINE_LAYER, middle - COLLECTOR_SPINE / 2, bottom, middle + COLLECTOR_SPINE / 2, top, net)
+        # The collector ports sit on the left spines with the feedback column's taps, not at Rc: from there the
+        # collector lines' resistance would lie between the load and the feedback, which an RC extraction showed
+        # taking Rollett k below 1 from 17 GHz.
+        core.label(SPINE_LAYER, net, (x1 + x2) / 2, core.ports.get(net, (low + high) / 2))
     for net, (x1, x2) in RIGHT_SPINES.items():
         low = min(y1 for y1, _ in core.right_taps[net])
         high = max(y2 for _, y2 in core.right_taps[net])
-        core.rect("M4", x1, low, x2, high, net)
+        core.rect(RIGHT_SPINE_LAYER[net], x1, low, x2, high, net)
 
 
 # Re
@@ -625,12 +579,13 @@ def draw_loads(core):
     """RC2 and RC4 nearer the spines, RC1 and RC3 beyond, interleaved A B B A upwards with a dummy at each end."""
     width = RC_W / RC_UNITS
     pitch = width + UNIT_GAP
-    near_x = RIGHT_SPINES["outp"][1] + RC_GAP + 0.43
+    near_x = TIES[2] + RC_GAP + 0.43
     far_x = near_x + RC_L + 1.72
     vrc = (far_x + RC_L + 1.0, far_x + RC_L + 4.0)
     ys = [RC_Y + pitch * k for k in range(2 * RC_UNITS + 2)]
     core.stack(["M3", "M4"], vrc[0], ys[1], vrc[1], ys[-2] + width, "vrc")
     core.label("M4", "vrc", (vrc[0] + vrc[1]) / 2, (ys[0] + ys[-1] + width) / 2)
+    core.vrc = {"span": vrc, "port": (ys[0] + ys[-1] + width) / 2, "straps": []}
     for y, side in zip(ys, "DABBAD"):
         near = Turned(core, near_x, y, width, RC_L)
         far = Turned(core, far_x, y, width, RC_L)
@@ -640,17 +595,27 @@ def draw_loads(core):
         core.rect("M1", near.right[0], near.right[1], far.left[2], near.right[3], {"A": "rca", "B": "rcb"}[side])
         strap = (far.right[0], far.right[1], vrc[1], far.right[3])
         core.stack(["M1", "M2"], *strap, net="vrc")
+        core.vrc["straps"].append(strap)
         core.vias("M1", "M2", strap)
         core.vias("M2", "M4", (vrc[0], strap[1], vrc[1], strap[3]))
 
-        # Metal2 from the nearer head to the side's spine, clear of the collector lines' own
+        # Metal3 from the nearer head to the side's spine
         net = SIDE_NETS[side][1]
         spine = RIGHT_SPINES[net]
-        band = strap_band(core, y, width)
+        band = strap_band(core, net, near)
+        cover = (near.left[2] - HEAD_COVER, near.left[1], near.left[2], near.left[3])
         core.vias("M1", "M2", near.left)
-        core.rect("M2", spine[0], band[0], near.left[2], band[1], net)
-        core.vias("M2", "M4", (spine[0], band[0], spine[1], band[1]))
+        core.stack(["M2", "M3"], *cover, net=net)
+        core.vias("M2", "M3", cover)
+        core.rect("M3", spine[0], band[0], near.left[2], band[1], net)
+        core.vias("M3", RIGHT_SPINE_LAYER[net], (spine[0], band[0], spine[1], band[1]))
         core.right_taps[net].append(band)
+        core.loads[net].append((band, near, far))
+
+    # Metal3 joined to Metal4 between the straps as well, the port's gap included, so both carry Rc's current
+    straps = sorted(core.vrc["straps"], key=lambda strap: strap[1])
+    for lower, upper in zip(straps, straps[1:]):
+        core.vias("M3", "M4", (vrc[0], lower[3] + FILL_GAP, vrc[1], upper[1] - FILL_GAP))
 
     # ties below and above, joined to the ring on Metal1
     left, right = near_x - 0.43, far_x + RC_L + 0.43
@@ -662,16 +627,23 @@ def draw_loads(core):
         core.rect("M1", GROUND[2] - 0.5, y + 0.1, left + 1.0, y + 0.9, "gnd")
 
 
-def strap_band(core, y, width):
-    """The first Metal2 band beside a unit that keeps clear of every collector line's crossing."""
-    crossings = [tap for net in ("outp", "outn") for tap in core.right_taps[net]]
-    for offset in (2.0, 1.5, 2.5, 1.0, 3.0, 0.5, 3.5):
-        band = (y + offset, y + offset + RC_STRAP)
-        if band[1] > y + width:
-            continue
-        if all(band[1] + 0.3 <= low or band[0] - 0.3 >= high for low, high in crossings):
-            return band
-    raise RuntimeError(f"no room for the strap of the Rc unit at {y}")
+def strap_band(core, net, unit):
+    """A Metal3 band along a unit's head, clear of the row feeds' cuts at its own spine and at any spine it crosses."""
+    other = "outn" if net == "outp" else "outp"
+    taps = list(core.right_taps[net])
+    if RIGHT_SPINES[other][1] > RIGHT_SPINES[net][0]:
+        taps += core.right_taps[other]
+    blocked = sorted((low - 0.3, high + 0.3) for low, high in taps)
+    free, start = [], unit.left[1]
+    for low, high in blocked + [(unit.left[3], unit.left[3])]:
+        if low > start:
+            free.append((start, min(low, unit.left[3])))
+        start = max(start, high)
+    widest = max(free, key=lambda span: span[1] - span[0], default=None)
+    if widest is None or widest[1] - widest[0] < RC_BAND:
+        raise RuntimeError(f"no room for the band of the Rc unit at {unit.y}")
+    middle = min(max((unit.left[1] + unit.left[3]) / 2, widest[0] + RC_BAND / 2), widest[1] - RC_BAND / 2)
+    return middle - RC_BAND / 2, middle + RC_BAND / 2
 
 
 # Feedback column: Rf, Rt, the switched Rf branches and the neutralization
@@ -696,7 +668,7 @@ def track(core, net, y, x1):
     """A Metal3 track from x1 to its spine."""
     pad = spine_pad(net)
     core.rect("M3", x1, y[0], pad[1], y[1], net)
-    core.vias("M3", "M4", (pad[0], y[0], pad[1], y[1]))
+    core.vias("M3", SPINE_LAYER, (pad[0], y[0], pad[1], y[1]))
     core.taps[net].append(y)
 
 
@@ -830,13 +802,13 @@ def draw_neutralization(core):
         if side == "A":
             lead = (y + 1.0, y + 2.0)
             core.rect("M5", x + CN_SIDE, lead[0], spine[1], lead[1], bottom_net)
-            core.vias("M4", "M5", (spine[0], lead[0], spine[1], lead[1]))
         else:
-            lead = (y - 2.0, y - 1.0)
+            lead = (y + CN2_LEAD[0], y + CN2_LEAD[1])
             drop = (x + CN_SIDE - 0.4, lead[0], x + CN_SIDE + 0.6, y - 0.6)
             core.rect("M5", *drop, net=bottom_net)
             core.vias("M4", "M5", (drop[0], lead[0], drop[2], lead[1]))
             core.rect("M4", drop[0], lead[0], spine[1], lead[1], bottom_net)
+            core.vias("M4", SPINE_LAYER, (spine[0], lead[0], spine[1], lead[1]))
         core.taps[bottom_net].append(lead)
 
 
@@ -960,22 +932,46 @@ def parallel(*values):
     return 1.0 / sum(1.0 / value for value in values)
 
 
-def band_power(side):
-    """Current squared times segments of a row's Metal5 band, in units of one emitter's current and one segment."""
+def band_crossings(side):
+    """Units whose path along a row's Metal5 band to their strip crosses each segment, and each strip's units."""
     strips = STRIP_COLUMNS[side]
     columns = range(1, COLUMNS - 1)
     nearest = {column: min(strips, key=lambda strip: abs(strip - column)) for column in columns}
-    power = 0.0
-    for left in range(1, COLUMNS - 2):
-        # units whose path to their strip crosses the segment from left to left + 1
-        crossing = sum(1 for column in columns if min(column, nearest[column]) <= left < max(column, nearest[column]))
-        power += crossing ** 2
+    crossings = [sum(1 for column in columns if min(column, nearest[column]) <= left < max(column, nearest[column]))
+                 for left in range(1, COLUMNS - 2)]
     shares = [sum(1 for column in columns if nearest[column] == strip) for strip in strips]
-    return power, shares
+    return crossings, shares
+
+
+def band_power(side):
+    """Current squared times segments of a row's Metal5 band, in units of one emitter's current and one segment."""
+    crossings, shares = band_crossings(side)
+    return sum(crossing ** 2 for crossing in crossings), shares
+
+
+def strip_power(side, end, tm1_span, sheet):
+    """Current squared times ohms along a side's strips from its rows to the height end, per the side's current squared.
+
+    TopMetal1 and TopMetal2 carry the current together within tm1_span and TopMetal2 alone elsewhere.
+    """
+    units = COLUMNS - 2
+    rows = [row_y(row) for row in side_rows(side)]
+    _, shares = band_power(side)
+    both = parallel(sheet["TopMetal1"] / STRIP_W, sheet["TopMetal2"] / STRIP_W)
+    alone = sheet["TopMetal2"] / STRIP_W
+    edges = sorted(set(rows + [end, *tm1_span]))
+    power = 0.0
+    for lower, upper in zip(edges, edges[1:]):
+        # rows beyond this piece, seen from the end
+        beyond = sum(1 for y in rows if y <= lower) if end >= upper else sum(1 for y in rows if y >= upper)
+        per_um = both if tm1_span[0] <= lower and upper <= tm1_span[1] else alone
+        for share in shares:
+            power += (share * beyond / (units * len(rows))) ** 2 * per_um * (upper - lower)
+    return power
 
 
 def emitter_estimate(core, sheet, cut, re_span):
-    """Ohms from the unit emitters of each side to Re, and to the bus under the array that the port label is on.
+    """Ohms from the unit emitters of each side to Re, and to the bus that its port label is on.
 
     Each part is lumped by the power it takes at the side's current: a part that carries the share k of that
     current counts k squared times its own resistance.
@@ -995,25 +991,23 @@ def emitter_estimate(core, sheet, cut, re_span):
         band = segment * power / units ** 2 / len(rows)
         per_pad = core.cuts(("strip", side), "Metal5") / (len(rows) * len(strips))
         pads = cut["Metal5"] / per_pad * sum(share ** 2 for share in shares) / units ** 2 / len(rows)
+        rows_part = stack + band + pads
 
-        # down the strips: TopMetal1 and TopMetal2 together over the array, TopMetal2 alone below it
-        both = parallel(sheet["TopMetal1"] / STRIP_W, sheet["TopMetal2"] / STRIP_W)
-        alone = sheet["TopMetal2"] / STRIP_W
-        landing = (E1_BUS[0] + E1_BUS[1]) / 2 if side == "A" else (E2_TOP[0] + E2_TOP[1]) / 2
-        tm1_bottom = TM1_STRIP_BOTTOM if side == "A" else landing
-        strip_power = 0.0
-        for share in shares:
-            edges = sorted([row_y(row) for row in rows] + [tm1_bottom, landing], reverse=True)
-            for upper, lower in zip(edges, edges[1:]):
-                carried = share * sum(1 for row in rows if row_y(row) >= upper) / (units * len(rows))
-                per_um = both if lower >= tm1_bottom else alone
-                strip_power += carried ** 2 * per_um * (upper - lower)
+        # Along the strips, with the TopVia2 cuts of each strip as one lump. The B strips reach both of e2's
+        # buses on TopMetal1 itself, and the A strips reach e1's plate through a TopMetal2 landing.
         share_power = sum(share ** 2 for share in shares) / units ** 2
-        # TopVia2 along the strip counts as one lump; the B strips reach e2's bus on TopMetal1 itself.
-        cuts = 1 / (core.cuts(("strip", side), "TopMetal1") / len(strips))
+        along = cut["TopMetal1"] * share_power * len(strips)
+        low, high = port_path(side)
         if side == "A":
-            cuts += 1 / (core.cuts(("land", side), "TopMetal1") / len(strips))
-        strip = strip_power + cut["TopMetal1"] * cuts * share_power
+            to_port = strip_power(side, sum(E1_TOP) / 2, (TM1_STRIP_BOTTOM, high), sheet)
+            to_port += along / core.cuts(("strip", side), "TopMetal1")
+            down = strip_power(side, sum(E1_BUS) / 2, (TM1_STRIP_BOTTOM, high), sheet)
+            down += along / (core.cuts(("strip", side), "TopMetal1") + core.cuts(("reach", side), "TopMetal1"))
+            down += along / core.cuts(("land", side), "TopMetal1")
+        else:
+            to_port = strip_power(side, sum(E2_TOP) / 2, (low, high), sheet)
+            to_port += along / core.cuts(("strip", side), "TopMetal1")
+            down = to_port
 
         # along the TopMetal1 bus to Re's span, then the cuts at Re
         height = E1_BUS[1] - E1_BUS[0] if side == "A" else E2_TOP[1] - E2_TOP[0]
@@ -1025,29 +1019,29 @@ def emitter_estimate(core, sheet, cut, re_span):
         tag = "e1_plate" if side == "A" else "re_top"
         # Only the cuts over Re's own width count, which overstates this part.
         at_re = sum(cut[level] / core.cuts(tag, level, *re_span) for level in METALS[:5])
-        rows_part = stack + band + pads
-        results[side] = {"rows": rows_part, "strips": strip, "bus": bus, "at_re": at_re,
-                         "to_re": rows_part + strip + bus + at_re, "to_port": rows_part + strip}
+        results[side] = {"rows": rows_part, "strips": down, "bus": bus, "at_re": at_re,
+                         "to_re": rows_part + down + bus + at_re, "to_port": rows_part + to_port}
     return results
 
 
-def line_estimate(sheet):
+def line_estimate(core, sheet):
     """End-to-end ohms of one row's base and collector lines on Metal1."""
     base = sheet["Metal1"] * (column_x(COLUMNS - 2) - LINE_END) / (BASE_LINE[1] - BASE_LINE[0])
-    collector = sum(sheet["Metal1"] * (x2 - x1) / width for x1, x2, width in collector_segments())
+    collector = sum(sheet["Metal1"] * (x2 - x1) / width for x1, x2, width in collector_segments(core))
     return {"base": base, "collector": collector}
 
 
+def feed_ohms(core, sheet, cut, feed):
+    """A row's feed at one end: its cuts, level by level, and its Metal2 run."""
+    levels = [level for level in METALS[:-1] if core.cuts(feed.tag, level)]
+    return sum(cut[level] / core.cuts(feed.tag, level) for level in levels) + sheet["Metal2"] * feed.run / feed.height
+
+
 def feed_estimate(core, sheet, cut, end, net):
-    """Ohms of each row's feed at one end: its cuts, level by level, and its Metal2 run."""
-    values = []
-    for tag, run, height in core.feeds[end, net]:
-        levels = [level for level in METALS[:-1] if core.cuts(tag, level)]
-        values.append(sum(cut[level] / core.cuts(tag, level) for level in levels) + sheet["Metal2"] * run / height)
-    return values
+    return [feed_ohms(core, sheet, cut, feed) for feed in core.feeds[end, net]]
 
 
-def seen_from_left(sheet, net):
+def seen_from_left(core, sheet, net):
     """Ohms of one row's Metal1 as its units see it together from the left feed.
 
     Each piece counts with the square of the share of the row's current that it carries.
@@ -1060,7 +1054,8 @@ def seen_from_left(sheet, net):
         pieces += [(PITCH_X, height, (units - k) / units) for k in range(1, units)]
     else:
         pieces = [(column_x(1) - feed, LEFT_TAP, 1.0)]
-        pieces += [(x2 - x1, width, (units - k) / units) for k, (x1, x2, width) in enumerate(collector_segments(), 1)]
+        pieces += [(x2 - x1, width, (units - k) / units)
+                   for k, (x1, x2, width) in enumerate(collector_segments(core, net), 1)]
     return sum(sheet["Metal1"] * length / height * share ** 2 for length, height, share in pieces)
 
 
@@ -1069,7 +1064,7 @@ def row_estimates(core, sheet, cut):
     results = {}
     for net in ("inp", "inn", "outp", "outn"):
         left = feed_estimate(core, sheet, cut, "left", net)
-        rows = [value + seen_from_left(sheet, net) for value in left]
+        rows = [value + seen_from_left(core, sheet, net) for value in left]
         results[net] = {"left": left, "right": feed_estimate(core, sheet, cut, "right", net),
                         "together": 1.0 / sum(1.0 / value for value in rows)}
     return results
@@ -1105,7 +1100,7 @@ def print_estimates(core, re_span):
         print(f"{SIDE_NETS[side][2]}: unit emitters to Re {mohm['to_re']} mohm (rows {mohm['rows']}, "
               f"strips {mohm['strips']}, bus {mohm['bus']}, cuts at Re {mohm['at_re']}), "
               f"to the port {mohm['to_port']} mohm")
-    lines = line_estimate(sheet)
+    lines = line_estimate(core, sheet)
     print(f"row lines end to end on Metal1: base {lines['base']:.1f} ohm, collector {lines['collector']:.1f} ohm")
     for net, values in row_estimates(core, sheet, cut).items():
         right = f" and {span(values['right'])} ohm from its right end to Rc's spine" if values["right"] else ""
@@ -1118,27 +1113,270 @@ def print_estimates(core, re_span):
         print(f"{net}: wiring to substrate {total:.1f} fF ({shown})")
 
 
-def main():
-    core = Core()
+# Current density
+
+Wire = namedtuple("Wire", "name layer width current")
+
+
+class Network:
+    """Resistors between named nodes with currents forced into some of them, solved for each resistor's current."""
+
+    def __init__(self):
+        self.nodes, self.resistors, self.forced = {}, [], defaultdict(float)
+
+    def index(self, node):
+        return self.nodes.setdefault(node, len(self.nodes))
+
+    def add(self, a, b, ohms, wire=None):
+        self.resistors.append((self.index(a), self.index(b), ohms, wire))
+
+    def force(self, node, current):
+        self.forced[self.index(node)] += current
+
+    def currents(self):
+        size = len(self.nodes)
+        conductance, forced = numpy.zeros((size, size)), numpy.zeros(size)
+        for a, b, ohms, _ in self.resistors:
+            conductance[[a, b], [a, b]] += 1.0 / ohms
+            conductance[[a, b], [b, a]] -= 1.0 / ohms
+        for index, current in self.forced.items():
+            forced[index] = current
+        if abs(forced.sum()) > 1e-9:
+            raise RuntimeError(f"{forced.sum():.3g} mA more goes into the network than leaves it")
+        # the first node is the reference
+        voltage = numpy.zeros(size)
+        voltage[1:] = numpy.linalg.solve(conductance[1:, 1:], forced[1:])
+        return [(wire, (voltage[a] - voltage[b]) / ohms) for a, b, ohms, wire in self.resistors]
+
+
+def rc_current(steering):
+    """Rc's current on one side."""
+    return TAIL + RF_CURRENT + RF_BRANCH_CURRENT - steering
+
+
+def spine_chain(network, side, heights, net, width, sheet, layer, wide=None):
+    """A spine between the heights where it is tapped; COLLECTOR_SPINE wide within the span wide."""
+    heights = sorted(set(heights))
+    for low, high in zip(heights, heights[1:]):
+        here = COLLECTOR_SPINE if wide and wide[0] <= low and high <= wide[1] else width
+        network.add((side, low), (side, high), sheet[layer] * (high - low) / here,
+                    Wire(f"{net} {side} spine", layer, here, None))
+
+
+def collector_currents(core, net, steering, sheet, cut):
+    """Current in each piece of one output's wiring between its port, Rc and its collectors.
+
+    The units are current sinks, the steering current comes in at the port on the left spine, Rc's at its
+    Metal3 bands on the right spine, and Rf and the Rf branch take theirs at their tracks.
+    """
+    network = Network()
+    segments = list(collector_segments(core, net))
+    last = len(segments) + 1
+    # the side's tail shared by the units drawn on its rows
+    unit = TAIL / (len(core.feeds["right", net]) * len(segments))
+    left, right = [], []
+    for feed in core.feeds["left", net]:
+        node = ("left", sum(feed.span) / 2)
+        wire = Wire(f"{net} left feeds", "Metal2", feed.height, None) if feed.run else None
+        network.add(node, (feed.row, 0), feed_ohms(core, sheet, cut, feed), wire)
+        length = column_x(1) - (LINE_END + FEED_LENGTH)
+        network.add((feed.row, 0), (feed.row, 1), sheet["Metal1"] * length / LEFT_TAP,
+                    Wire(f"{net} left taps", "Metal1", LEFT_TAP, None))
+        left.append(node[1])
+    for feed in core.feeds["right", net]:
+        for column, (_, x2, width) in enumerate(segments, 1):
+            network.add((feed.row, column), (feed.row, column + 1), sheet["Metal1"] * (x2 - column_x(column)) / width,
+                        Wire(f"{net} collector lines, column {column}", "Metal1", width, None))
+            network.force((feed.row, column), -unit)
+        node = ("right", sum(feed.span) / 2)
+        network.add((feed.row, last), node, feed_ohms(core, sheet, cut, feed),
+                    Wire(f"{net} right feeds", "Metal2", feed.height, None))
+        right.append(node[1])
+
+    port, rs_track, rf_track = core.ports[net], sum(RS_TRACKS[net]) / 2, sum(RF_TRACKS[net]) / 2
+    network.force(("left", port), steering)
+    network.force(("left", rs_track), -RF_BRANCH_CURRENT)
+    network.force(("left", rf_track), -RF_CURRENT)
+    bands = [sum(band) / 2 for band, _, _ in core.loads[net]]
+    for band in bands:
+        network.force(("right", band), rc_current(steering) / len(bands))
+    wide = wide_span(core, net)
+    spine_chain(network, "left", left + [port, rs_track, rf_track, *wide], net, SPINES[net][1] - SPINES[net][0],
+                sheet, SHORT[SPINE_LAYER], wide)
+    spine_chain(network, "right", right + bands, net, RIGHT_SPINES[net][1] - RIGHT_SPINES[net][0], sheet,
+                SHORT[RIGHT_SPINE_LAYER[net]])
+    return network.currents()
+
+
+def line_currents(core, sheet, cut):
+    """The worst current through each stretch of the collector lines, over both outputs, rows and corners."""
+    worst = [0.0] * (COLUMNS - 2)
+    for net in ("outp", "outn"):
+        for steering in STEERING:
+            for wire, current in collector_currents(core, net, steering, sheet, cut):
+                if wire and wire.name.startswith(f"{net} collector lines"):
+                    column = int(wire.name.rsplit(" ", 1)[1])
+                    worst[column - 1] = max(worst[column - 1], abs(current))
+    return worst
+
+
+def shared(layers, width, current, sheet, name):
+    """Wires of one width on several layers joined along their length, sharing the current by conductance."""
+    total = sum(1.0 / sheet[layer] for layer in layers)
+    return [Wire(name, layer, width, current / sheet[layer] / total) for layer in layers]
+
+
+def load_wires(core, steering, sheet):
+    """Rc's units, their feeds to the right spines and the vrc column."""
+    wires = []
+    strings = {net: len(core.loads[net]) for net in ("outp", "outn")}
+    for net, loads in core.loads.items():
+        string = rc_current(steering) / strings[net]
+        for band, near, far in loads:
+            wires.append(Wire(f"{net} Rc feeds", "Metal3", band[1] - band[0], string))
+            # Past its band the current runs along the unit's head, on the head's own Metal1 and the cover above.
+            head = near.left[3] - near.left[1]
+            along = string * max(band[0] - near.left[1], near.left[3] - band[1], 0.0) / head
+            metal1 = near.left[2] - near.left[0]
+            conductance = metal1 / sheet["Metal1"] + HEAD_COVER / sheet["Metal2"] + HEAD_COVER / sheet["Metal3"]
+            for layer, width in (("Metal1", metal1), ("Metal2", HEAD_COVER), ("Metal3", HEAD_COVER)):
+                wires.append(Wire(f"{net} Rc heads", layer, width, along * width / sheet[layer] / conductance))
+            wires.append(Wire(f"{net} Rc links", "Metal1", near.right[3] - near.right[1], string))
+            wires += shared(["Metal1", "Metal2"], far.right[3] - far.right[1], string, sheet, "vrc straps")
+
+    # the vrc column, fed at its port, with both sides' strings at each corner
+    straps = sorted((strap[1] + strap[3]) / 2 for strap in core.vrc["straps"])
+    string = rc_current(steering) / strings["outp"]
+    port = core.vrc["port"]
+    worst = max(sum(1 for y in straps if y > port), sum(1 for y in straps if y < port)) * string
+    vrc = core.vrc["span"]
+    wires += shared(["Metal3", "Metal4"], vrc[1] - vrc[0], worst, sheet, "vrc column")
+    return wires
+
+
+def emitter_wires(core, sheet):
+    """The rows' bands, the strips, the port buses and the Re path."""
+    wires = []
+    units = COLUMNS - 2
+    for side in "AB":
+        emitter = SIDE_NETS[side][2]
+        rows = len(side_rows(side))
+        crossings, shares = band_crossings(side)
+
+        # along a row to its strips: the band on Metal5 and the shield on Metal1
+        band = max(crossings) * UNIT_CURRENT
+        conductance = 2 * EMITTER_BAND / sheet["Metal5"] + 2 * EMITTER_SHIELD / sheet["Metal1"]
+        wires.append(Wire(f"{emitter} row bands", "Metal5", 2 * EMITTER_BAND,
+                          band * 2 * EMITTER_BAND / sheet["Metal5"] / conductance))
+        wires.append(Wire(f"{emitter} row shields", "Metal1", 2 * EMITTER_SHIELD,
+                          band * 2 * EMITTER_SHIELD / sheet["Metal1"] / conductance))
+
+        # strips to the port, and on to Re and the switches
+        strip = max(shares) * rows * UNIT_CURRENT
+        wires += shared(["TopMetal1", "TopMetal2"], STRIP_W, strip, sheet, f"{emitter} strips to the port")
+        wires.append(Wire(f"{emitter} strips to Re and the switch", "TopMetal2", STRIP_W,
+                          RE_CURRENT * max(shares) / units))
+        port_bus = E1_TOP if side == "A" else E2_TOP
+        wires.append(Wire(f"{emitter} port bus", "TopMetal1", port_bus[1] - port_bus[0], TAIL))
+
+    # Re's ends and the buses at them
+    re_span = core.re_span
+    wires.append(Wire("e1 plate", "TopMetal1", E1_BUS[1] - E1_BUS[0], RE_CURRENT))
+    wires.append(Wire("e2 switch plate", "TopMetal1", E2_BOTTOM[1] - E2_BOTTOM[0], RE_CURRENT))
+    wires.append(Wire("Re heads", "Metal1", re_span[1] - re_span[0], RE_CURRENT))
+
+    # One Re switch branch carries at most half of Re's bound, and each of its two halves half of that.
+    half = RE_CURRENT / 4
+    strips = SWITCH_FINGERS // 4
+    wires.append(Wire("Re switch fingers", "Metal2", 0.5, half / strips))
+    # The swa and swb bars take a half's current to its resistor units in the middle.
+    for name, (low, high) in SW_NODES.items():
+        wires.append(Wire(f"Re switch {name} bars", "Metal2", high - low, half / 2))
+    return wires
+
+
+def density_table(core):
+    """Every wire that carries tail, Rc or steering current, with the worst current through it over the corners."""
+    sheet, cut, _ = layer_stack()
+    worst = {}
+    for steering in STEERING:
+        wires = []
+        for net in ("outp", "outn"):
+            wires += [wire._replace(current=abs(current))
+                      for wire, current in collector_currents(core, net, steering, sheet, cut) if wire]
+        wires += load_wires(core, steering, sheet)
+        wires += emitter_wires(core, sheet)
+        for wire in wires:
+            key = (wire.name, wire.layer, round(wire.width, 6))
+            if key not in worst or wire.current > worst[key].current:
+                worst[key] = wire
+    return list(worst.values())
+
+
+def print_density(core):
+    wires = density_table(core)
+    print(f"current density at the DC limits of {TECH_LEF.relative_to(TECH_LEF.parents[3])}, "
+          f"steering {STEERING[0]:g} mA to {STEERING[1]:g} mA a side:")
+    print("  wire | layer | width | worst current | limit | use")
+    uses = []
+    for wire in wires:
+        use = wire.current / (DENSITY[wire.layer] * wire.width)
+        uses.append((use, wire.name))
+        print(f"  {wire.name} | {wire.layer} | {wire.width:.3f} um | {wire.current:.3f} mA | "
+              f"{DENSITY[wire.layer]:g} mA/um | {100 * use:.0f} %")
+    over = [name for use, name in uses if use > 1.0]
+    worst, name = max(uses)
+    verdict = f"{len(over)} over their limit" if over else "none over its limit"
+    print(f"current density: {len(wires)} wires, {verdict}, worst {100 * worst:.0f} % ({name})")
+
+
+# Drawing the whole core, and sizing its collector lines
+
+def draw(line_widths):
+    core = Core(line_widths)
     draw_pair(core)
     draw_strips(core)
-    re_span, re_ties = draw_emitter_resistor(core)
-    switch_gate = draw_switches(core, re_span)
+    core.re_span, re_ties = draw_emitter_resistor(core)
+    switch_gate = draw_switches(core, core.re_span)
     draw_loads(core)
     draw_feedback(core)
     draw_left_taps(core)
     draw_spines(core)
     buffer_right = draw_buffer(core, switch_gate)
     draw_ground(core, buffer_right, re_ties)
+    return core
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_libname = "generated by layout/gs_core.py"
-    core.layout.write(str(OUTPUT), options)
+
+def build():
+    """The core with each stretch of its collector lines as wide as the solved currents need.
+
+    The widths move the split of the currents among the rows a little, so they are solved again until they settle.
+    """
+    sheet, cut, _ = layer_stack()
+    widths = even_line_widths()
+    history = [widths]
+    for _ in range(8):
+        core = draw(widths)
+        needed = [line_width(current, "Metal1", MIN_LINE) for current in line_currents(core, sheet, cut)]
+        if needed == widths:
+            return core
+        if needed in history:
+            break
+        history.append(needed)
+        widths = needed
+    return draw([max(pair) for pair in zip(*history[-2:])])
+
+
+def main(argv):
+    output = Path(argv[0]).resolve() if argv else OUTPUT
+    core = build()
+    core.write(output, "layout/gs_core.py")
     box = core.top.dbbox()
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
-    print_estimates(core, re_span)
+    shown = output.relative_to(ROOT) if output.is_relative_to(ROOT) else output
+    print(f"wrote {shown}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    print_estimates(core, core.re_span)
+    print_density(core)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Runs the whole circuit and its blocks at the crossings of the specification's ranges."""
 
+import os
 import re
 import subprocess
 import sys
@@ -17,7 +18,7 @@ SCRATCH_LIMITS = f"{BUILD}/gainstage.limits.toml"
 DOC = "doc/crossings.md"
 SIGNOFF = "signoff"
 TYPICAL = "tt"
-CORES = 2
+CORES = int(os.environ.get("CROSSINGS_JOBS", "2"))   # simulations at once
 
 BENCHES = ["sp", "noise", "cmloop", "modes", "tran", "tail", "cmfb", "cmfb_loop"]
 WHOLE_CIRCUIT = {"sp", "noise", "cmloop", "modes", "tran"}

@@ -73,7 +73,7 @@ def sparameters():
     for axis in axes[1:]:
         axis.axhline(-10, color="grey", linewidth=0.8)
         axis.axvline(5, color="grey", linewidth=0.8)
-    finish(figure, "Differential S-parameters, extracted core, at tt and at ss_hot, the worst corner (make plots)",
+    finish(figure, "Differential S-parameters, extracted, at tt and at ss_hot, the worst corner (make plots)",
            "sparameters.png")
 
 
@@ -88,7 +88,7 @@ def noise():
     axis.set_ylim(0, 8)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
-    finish(figure, "Noise figure from 100 ohm, extracted core (make plots)", "noise_figure.png")
+    finish(figure, "Noise figure from 100 ohm, extracted (make plots)", "noise_figure.png")
 
 
 def modes():
@@ -108,7 +108,7 @@ def modes():
     for axis in axes:
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7, loc="lower right")
-    finish(figure, "Start-up in both ranges, range changes, power-down and release, extracted core, tt (make plots)",
+    finish(figure, "Start-up in both ranges, range changes, power-down and release, extracted, tt (make plots)",
            "modes_tt.png")
 
 

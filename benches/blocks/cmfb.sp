@@ -30,34 +30,37 @@ vsinkset sinkset 0 8m
 vpd pd 0 0
 
 * loop closed at ctl
+* The steering current is read in series with each output pin, so it is the drains' current
+* less the 10 uA that the output sense resistors take.
 xplant inp inn outp outn vrcload sinkset standin
 vheader vrc vrcload 0
+vsteerp outp outpc 0
+vsteern outn outnc 0
 ibias ibias 0 50u
-xcmfb inp inn outp outn vrc ctl ctl ibias pd vcc 0 gs_cmfb
+itrack track 0 1m
+xcmfb inp inn outpc outnc vrc ctl ctl ibias track pd pdlate vcc 0 gs_cmfb
 
 * second copy with the steering gates at ground
 emax vccmax 0 vcc 0 1
 xplantmax inpmax innmax outpmax outnmax vrcmax sinkset standin
+vsteermax outpmax outpmaxc 0
 ibiasmax ibiasmax 0 50u
-xcmfbmax inpmax innmax outpmax outnmax vrcmax ctlmax 0 ibiasmax pd vccmax 0 gs_cmfb
+itrackmax trackmax 0 1m
+xcmfbmax inpmax innmax outpmaxc outnmax vrcmax ctlmax 0 ibiasmax trackmax pd pdlatemax vccmax 0 gs_cmfb
 
 .control
-* each side is 11 steering instances
 save all
-save @n.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] @n.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]
-save @n.xcmfb.xmsteern1.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern2.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern3.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern4.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern5.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern6.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern7.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern8.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern9.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern10.nsg13_hv_pmos[ids] @n.xcmfb.xmsteern11.nsg13_hv_pmos[ids]
-save @n.xcmfbmax.xmsteerp1.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp2.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp3.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp4.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp5.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp6.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp7.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp8.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp9.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp10.nsg13_hv_pmos[ids] @n.xcmfbmax.xmsteerp11.nsg13_hv_pmos[ids]
 op
 let vocm = (v(outp) + v(outn)) / 2
 let vicm = (v(inp) + v(inn)) / 2
-let isteer1 = (@n.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]) * 1e3
-let isteer2 = (@n.xcmfb.xmsteern1.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern2.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern3.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern4.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern5.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern6.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern7.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern8.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern9.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern10.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteern11.nsg13_hv_pmos[ids]) * 1e3
+let isteer1 = -i(vsteerp) * 1e3
+let isteer2 = -i(vsteern) * 1e3
 let vheader = (v(vcc) - v(vrc)) * 1e3
 let iheader = i(vheader) * 1e3
 let idd = -i(vsupply) * 1e3 - isteer1 - isteer2 - iheader
 let vgate = v(ctl)
 let vibias = v(ibias)
-let isteermax = (@n.xcmfbmax.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp11.nsg13_hv_pmos[ids]) * 1e3
+let isteermax = -i(vsteermax) * 1e3
 let voutmax = (v(outpmax) + v(outnmax)) / 2
 echo vocm_v = $&vocm
 echo vicm_v = $&vicm
@@ -75,9 +78,11 @@ echo vout_max_v = $&voutmax
 alter vpd dc = 2.5
 alter ibias dc = 0
 alter ibiasmax dc = 0
+alter itrack dc = 0
+alter itrackmax dc = 0
 alter vsinkset dc = 0
 op
-let isteerpd = (@n.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]) * 1e6
+let isteerpd = -i(vsteerp) * 1e6
 let iheaderpd = i(vheader) * 1e6
 let iddpd = -i(vsupply) * 1e6
 let vgatepd = v(ctl)
@@ -90,6 +95,8 @@ echo vout_pd_v = $&voutpd
 alter vpd dc = 0
 alter ibias dc = 50u
 alter ibiasmax dc = 50u
+alter itrack dc = 1m
+alter itrackmax dc = 1m
 alter vsinkset dc = 8m
 
 * sinks and supply
@@ -97,8 +104,8 @@ alter vsinkset dc = 8m
 * gate-at-ground value at that point, beyond which the loop has run out of current.
 dc vsinkset 7m 9m 0.5m vsupply 2.375 2.625 0.125
 let vocmsweep = (v(outp) + v(outn)) / 2
-let isteersweep = (@n.xcmfb.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfb.xmsteerp11.nsg13_hv_pmos[ids]) * 1e3
-let isteerlimit = (@n.xcmfbmax.xmsteerp1.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp2.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp3.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp4.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp5.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp6.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp7.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp8.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp9.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp10.nsg13_hv_pmos[ids] + @n.xcmfbmax.xmsteerp11.nsg13_hv_pmos[ids]) * 1e3
+let isteersweep = -i(vsteerp) * 1e3
+let isteerlimit = -i(vsteermax) * 1e3
 let inrange = isteersweep lt 0.95 * isteerlimit
 print v(vcc) v(sinkset) vocmsweep isteersweep isteerlimit v(ctl) inrange
 let points = length(inrange)

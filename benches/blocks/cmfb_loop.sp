@@ -32,12 +32,14 @@ vpd pd 0 0
 * closed at DC through the injection sources.
 xplantv inpv innv outpv outnv vrcv standin
 ibiasv ibiasv 0 50u
-xcmfbv inpv innv outpv outnv vrcv ctlv gatev ibiasv pd vcc 0 gs_cmfb
+itrackv trackv 0 1m
+xcmfbv inpv innv outpv outnv vrcv ctlv gatev ibiasv trackv pd pdlatev vcc 0 gs_cmfb
 vinjectv gatev ctlv dc 0 ac 1
 
 xplanti inpi inni outpi outni vrci standin
 ibiasi ibiasi 0 50u
-xcmfbi inpi inni outpi outni vrci ctli gatei ibiasi pd vcc 0 gs_cmfb
+itracki tracki 0 1m
+xcmfbi inpi inni outpi outni vrci ctli gatei ibiasi tracki pd pdlatei vcc 0 gs_cmfb
 vsensei gatei ctli dc 0
 iinjecti 0 gatei dc 0 ac 1
 

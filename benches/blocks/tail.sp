@@ -20,7 +20,8 @@ ee2 e2 0 e1 0 1
 vibias ibias 0 1.5
 vpd pd 0 dc 0 pulse(0 {vdd} 500n 1n 1n 300n 2u)
 
-xtail e1 e2 iref ibias pd vblock 0 gs_tail
+vtrack track 0 1.0
+xtail e1 e2 iref ibias track pd vblock 0 gs_tail
 
 .control
 * tail units per side, equal to TAIL_UNITS of the arrays script

@@ -26,13 +26,31 @@ Each bench runs once at each crossing, in both ranges where its deck has a range
 ## Runs
 
 ```
-signoff sim build/crossings/gainstage.toml modes tail cmfb cmfb_loop --corner ss_cold_hv,ff_hot_lv,slow_fastpass,fast_slowpass,mosss_hbtbcs_cold,mosss_hbtbcs_hot,mosff_hbtwcs_cold,mosff_hbtwcs_hot,ss_cold_cm135,ss_cold_cm145,ff_hot_cm135,ff_hot_cm145 -j 2 --out build/crossings/single
-signoff sim build/crossings/gainstage.toml sp noise cmloop tran --corner ss_cold_hv,ff_hot_lv,slow_fastpass,fast_slowpass,mosss_hbtbcs_cold,mosss_hbtbcs_hot,mosff_hbtwcs_cold,mosff_hbtwcs_hot,ss_cold_cm135,ss_cold_cm145,ff_hot_cm135,ff_hot_cm145 -j 2 --out build/crossings/ranged --at high_range=0,1
+signoff sim build/crossings/gainstage.toml modes tail cmfb cmfb_loop --corner ss_cold_hv,ff_hot_lv,slow_fastpass,fast_slowpass,mosss_hbtbcs_cold,mosss_hbtbcs_hot,mosff_hbtwcs_cold,mosff_hbtwcs_hot,ss_cold_cm135,ss_cold_cm145,ff_hot_cm135,ff_hot_cm145 -j 3 --out build/crossings/single
+signoff sim build/crossings/gainstage.toml sp noise cmloop tran --corner ss_cold_hv,ff_hot_lv,slow_fastpass,fast_slowpass,mosss_hbtbcs_cold,mosss_hbtbcs_hot,mosff_hbtwcs_cold,mosff_hbtwcs_hot,ss_cold_cm135,ss_cold_cm145,ff_hot_cm135,ff_hot_cm145 -j 3 --out build/crossings/ranged --at high_range=0,1
 ```
 
-The netlists, as signoff sim reports them: Schematic of gs_tail, gs_cmfb. The configuration takes gs_core from build/gds/gs_core.gds.
+The netlists, as signoff sim reports them: Schematic of gs_tail. The configuration takes gs_core from build/gds/gs_core.gds. The configuration takes gs_cmfb from build/gds/gs_cmfb.gds.
 
-The runs took 17.5 minutes on 2 cores. Where a bench prints a figure more than once, its cell gives the least and the greatest value. Misses are in bold, and so are runs that failed and figures that were not printed.
+The runs took 68.7 minutes on 3 cores. Where a bench prints a figure more than once, its cell gives the least and the greatest value. Misses are in bold, and so are runs that failed and figures that were not printed.
+
+## Failed runs
+
+These runs failed or left a figure out, and their cells in the tables below say so.
+
+- tran at mosff_hbtwcs_hot, low range: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ranged/spec/tran/mosff_hbtwcs_hot_high_range_0.0/run.log
+- tran.gain_db at ss_cold_hv, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at ff_hot_lv, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at slow_fastpass, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at fast_slowpass, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at mosss_hbtbcs_cold, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at mosss_hbtbcs_hot, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at mosff_hbtwcs_cold, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at mosff_hbtwcs_hot, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at ss_cold_cm135, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at ss_cold_cm145, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at ff_hot_cm135, high range: printed, but signoff sim wrote no value of its row
+- tran.gain_db at ff_hot_cm145, high range: printed, but signoff sim wrote no value of its row
 
 ## Misses
 
@@ -40,25 +58,27 @@ Each figure below is outside a row of the specification at that crossing.
 
 | Figure | Crossing | Range | Value | Limit | Row |
 |---|---|---|---|---|---|
-| sp.k_min | fast_slowpass | high | 0.872026 | at least 1 | rollett_k |
-| sp.k_min | fast_slowpass | low | 0.983873 | at least 1 | rollett_k |
-| modes.vocm_startup_v | ff_hot_cm145 | both in turn | 1.50967 | 1.4 to 1.5 V | startup |
-| modes.vocm_v | ff_hot_cm145 | both in turn | 1.50966 | 1.4 to 1.5 V | output_cm |
+| sp.k_min | fast_slowpass | high | 0.855063 | at least 1 | rollett_k |
+| sp.k_min | fast_slowpass | low | 0.969704 | at least 1 | rollett_k |
+| modes.vocm_startup_v | ss_cold_cm145 | both in turn | 1.51406 | 1.4 to 1.5 V | startup |
+| modes.vocm_v | ss_cold_cm145 | both in turn | 1.5138 | 1.4 to 1.5 V | output_cm |
+| modes.vocm_startup_v | ff_hot_cm145 | both in turn | 1.51113 | 1.4 to 1.5 V | startup |
+| modes.vocm_v | ff_hot_cm145 | both in turn | 1.51076 | 1.4 to 1.5 V | output_cm |
 
 These figures miss a stretch row, which gates nothing.
 
 | Figure | Crossing | Range | Value | Limit | Row |
 |---|---|---|---|---|---|
-| sp.bw_ghz | ss_cold_hv | high | 10.2274 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_lv | high | 11.0643 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | slow_fastpass | high | 9.04004 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosss_hbtbcs_hot | high | 10.6866 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosff_hbtwcs_cold | high | 10.386 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | mosff_hbtwcs_hot | high | 9.11729 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ss_cold_cm135 | high | 10.1055 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ss_cold_cm145 | high | 9.97039 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_cm135 | high | 11.2032 | at least 12 GHz | bandwidth_stretch |
-| sp.bw_ghz | ff_hot_cm145 | high | 11.1718 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_hv | high | 10.6396 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_lv | high | 11.5153 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | slow_fastpass | high | 9.30501 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosss_hbtbcs_hot | high | 11.1072 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosff_hbtwcs_cold | high | 10.7384 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | mosff_hbtwcs_hot | high | 9.37969 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_cm135 | high | 10.5492 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ss_cold_cm145 | high | 10.4172 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_cm135 | high | 11.599 | at least 12 GHz | bandwidth_stretch |
+| sp.bw_ghz | ff_hot_cm145 | high | 11.6124 | at least 12 GHz | bandwidth_stretch |
 
 ## sp
 
@@ -66,30 +86,30 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|---|---|---|
 | limit | high | 11 to 14 dB | at most -10 dB | at most -10 dB | at least 8 GHz, stretch at least 12 GHz | at least 1 | at most 1 |
 | limit | low | 5 to 8 dB | at most -10 dB | at most -10 dB | no row | at least 1 | at most 1 |
-| ss_cold_hv | high | 13.402 | -14.8454 | -12.0759 | **10.2274 stretch missed** | 1.14114 | 0.900359 |
-| ss_cold_hv | low | 6.73872 | -14.5395 | -11.5306 | 18.351 | 1.07999 | 0.914918 |
-| ff_hot_lv | high | 11.6302 | -16.5668 | -12.049 | **11.0643 stretch missed** | 1.35842 | 0.816257 |
-| ff_hot_lv | low | 5.96888 | -18.4191 | -12.7495 | 19.03 | 1.3498 | 0.818618 |
-| slow_fastpass | high | 11.093 | -13.5982 | -10.5604 | **9.04004 stretch missed** | 1.37812 | 0.795879 |
-| slow_fastpass | low | 5.98118 | -15.2773 | -11.5081 | 15.108 | 1.32717 | 0.817518 |
-| fast_slowpass | high | 13.9021 | -18.206 | -14.6665 | 13.5823 | **0.872026 missed** | 0.980347 |
-| fast_slowpass | low | 6.72457 | -17.4294 | -13.0932 | 23.464 | **0.983873 missed** | 0.944855 |
-| mosss_hbtbcs_cold | high | 13.1949 | -19.434 | -13.2966 | 12.6167 | 1.09127 | 0.891182 |
-| mosss_hbtbcs_cold | low | 6.79825 | -18.2554 | -12.8339 | 21.667 | 1.12288 | 0.873291 |
-| mosss_hbtbcs_hot | high | 11.7584 | -14.3737 | -11.7647 | **10.6866 stretch missed** | 1.19881 | 0.873644 |
-| mosss_hbtbcs_hot | low | 6.30958 | -15.8784 | -12.2292 | 18.29 | 1.17774 | 0.875916 |
-| mosff_hbtwcs_cold | high | 13.1837 | -16.3482 | -12.0988 | **10.386 stretch missed** | 1.27173 | 0.844451 |
-| mosff_hbtwcs_cold | low | 6.41254 | -16.6531 | -12.1662 | 18.83 | 1.2025 | 0.861887 |
-| mosff_hbtwcs_hot | high | 11.9423 | -13.2545 | -10.9177 | **9.11729 stretch missed** | 1.34073 | 0.841952 |
-| mosff_hbtwcs_hot | low | 5.97514 | -14.8526 | -11.6707 | 16.226 | 1.29198 | 0.863582 |
-| ss_cold_cm135 | high | 13.2347 | -14.4535 | -11.8264 | **10.1055 stretch missed** | 1.15216 | 0.898122 |
-| ss_cold_cm135 | low | 6.71307 | -14.2498 | -11.3368 | 17.974 | 1.08741 | 0.91272 |
-| ss_cold_cm145 | high | 13.0627 | -14.0673 | -11.5975 | **9.97039 stretch missed** | 1.16921 | 0.894241 |
-| ss_cold_cm145 | low | 6.53724 | -14.3297 | -11.3079 | 17.854 | 1.1005 | 0.907825 |
-| ff_hot_cm135 | high | 11.886 | -17.1449 | -12.3535 | **11.2032 stretch missed** | 1.33404 | 0.815681 |
-| ff_hot_cm135 | low | 6.08203 | -18.4097 | -13.038 | 19.459 | 1.32563 | 0.820046 |
-| ff_hot_cm145 | high | 11.8161 | -16.9949 | -12.2894 | **11.1718 stretch missed** | 1.3394 | 0.815745 |
-| ff_hot_cm145 | low | 5.99607 | -18.6081 | -13.025 | 19.54 | 1.33115 | 0.818851 |
+| ss_cold_hv | high | 13.3969 | -14.9566 | -12.6706 | **10.6396 stretch missed** | 1.11687 | 0.902536 |
+| ss_cold_hv | low | 6.74105 | -14.6108 | -12.0698 | 19.599 | 1.06406 | 0.917068 |
+| ff_hot_lv | high | 11.6173 | -16.547 | -12.6007 | **11.5153 stretch missed** | 1.33015 | 0.814255 |
+| ff_hot_lv | low | 5.97135 | -18.2873 | -13.3049 | 20.483 | 1.31499 | 0.816855 |
+| slow_fastpass | high | 11.0761 | -13.554 | -10.9968 | **9.30501 stretch missed** | 1.36199 | 0.792012 |
+| slow_fastpass | low | 5.9855 | -15.2177 | -11.9949 | 16.001 | 1.3102 | 0.813302 |
+| fast_slowpass | high | 13.8983 | -18.5535 | -15.5308 | 14.3047 | **0.855063 missed** | 0.992682 |
+| fast_slowpass | low | 6.72631 | -17.546 | -13.7939 | 25.492 | **0.969704 missed** | 0.953831 |
+| mosss_hbtbcs_cold | high | 13.1851 | -19.5106 | -13.9454 | 13.3019 | 1.06648 | 0.896697 |
+| mosss_hbtbcs_cold | low | 6.8014 | -18.2639 | -13.4239 | 23.617 | 1.10003 | 0.877051 |
+| mosss_hbtbcs_hot | high | 11.7384 | -14.4482 | -12.3347 | **11.1072 stretch missed** | 1.16582 | 0.876558 |
+| mosss_hbtbcs_hot | low | 6.31383 | -15.9448 | -12.8666 | 19.722 | 1.14738 | 0.878485 |
+| mosff_hbtwcs_cold | high | 13.181 | -16.3481 | -12.6424 | **10.7384 stretch missed** | 1.26944 | 0.843199 |
+| mosff_hbtwcs_cold | low | 6.41431 | -16.5984 | -12.6901 | 20.117 | 1.18554 | 0.86 |
+| mosff_hbtwcs_hot | high | 11.9344 | -13.2871 | -11.4141 | **9.37969 stretch missed** | 1.34115 | 0.839249 |
+| mosff_hbtwcs_hot | low | 5.97719 | -14.8601 | -12.1449 | 17.246 | 1.27209 | 0.860759 |
+| ss_cold_cm135 | high | 13.2275 | -14.5585 | -12.3811 | **10.5492 stretch missed** | 1.1242 | 0.901498 |
+| ss_cold_cm135 | low | 6.71641 | -14.3316 | -11.8739 | 19.221 | 1.06878 | 0.915662 |
+| ss_cold_cm145 | high | 13.0529 | -14.1743 | -12.207 | **10.4172 stretch missed** | 1.13685 | 0.897785 |
+| ss_cold_cm145 | low | 6.54121 | -14.4143 | -11.9123 | 19.186 | 1.07844 | 0.910965 |
+| ff_hot_cm135 | high | 11.8781 | -17.1347 | -12.8364 | **11.599 stretch missed** | 1.33186 | 0.813175 |
+| ff_hot_cm135 | low | 6.08357 | -18.2982 | -13.5264 | 20.703 | 1.30052 | 0.817567 |
+| ff_hot_cm145 | high | 11.8064 | -16.9697 | -12.8392 | **11.6124 stretch missed** | 1.33009 | 0.812877 |
+| ff_hot_cm145 | low | 5.99778 | -18.4819 | -13.5128 | 20.916 | 1.30382 | 0.816064 |
 
 ## noise
 
@@ -97,30 +117,30 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|
 | limit | high | at most 7 dB, stretch at most 5 dB |
 | limit | low | no row |
-| ss_cold_hv | high | 2.34765 |
-| ss_cold_hv | low | 4.415 |
-| ff_hot_lv | high | 3.26116 |
-| ff_hot_lv | low | 5.4164 |
-| slow_fastpass | high | 3.5844 |
-| slow_fastpass | low | 5.5605 |
-| fast_slowpass | high | 2.10033 |
-| fast_slowpass | low | 4.2839 |
-| mosss_hbtbcs_cold | high | 2.24801 |
-| mosss_hbtbcs_cold | low | 4.2238 |
-| mosss_hbtbcs_hot | high | 3.19513 |
-| mosss_hbtbcs_hot | low | 5.2722 |
-| mosff_hbtwcs_cold | high | 2.41144 |
-| mosff_hbtwcs_cold | low | 4.5262 |
-| mosff_hbtwcs_hot | high | 3.33658 |
-| mosff_hbtwcs_hot | low | 5.6031 |
-| ss_cold_cm135 | high | 2.37276 |
-| ss_cold_cm135 | low | 4.4075 |
-| ss_cold_cm145 | high | 2.39345 |
-| ss_cold_cm145 | low | 4.445 |
-| ff_hot_cm135 | high | 3.19223 |
-| ff_hot_cm135 | low | 5.374 |
-| ff_hot_cm145 | high | 3.21507 |
-| ff_hot_cm145 | low | 5.4149 |
+| ss_cold_hv | high | 2.34822 |
+| ss_cold_hv | low | 4.4115 |
+| ff_hot_lv | high | 3.26438 |
+| ff_hot_lv | low | 5.4126 |
+| slow_fastpass | high | 3.5896 |
+| slow_fastpass | low | 5.5568 |
+| fast_slowpass | high | 2.10053 |
+| fast_slowpass | low | 4.2804 |
+| mosss_hbtbcs_cold | high | 2.24982 |
+| mosss_hbtbcs_cold | low | 4.2205 |
+| mosss_hbtbcs_hot | high | 3.20112 |
+| mosss_hbtbcs_hot | low | 5.2685 |
+| mosff_hbtwcs_cold | high | 2.41156 |
+| mosff_hbtwcs_cold | low | 4.523 |
+| mosff_hbtwcs_hot | high | 3.3381 |
+| mosff_hbtwcs_hot | low | 5.5994 |
+| ss_cold_cm135 | high | 2.37403 |
+| ss_cold_cm135 | low | 4.404 |
+| ss_cold_cm145 | high | 2.39547 |
+| ss_cold_cm145 | low | 4.4416 |
+| ff_hot_cm135 | high | 3.19384 |
+| ff_hot_cm135 | low | 5.3708 |
+| ff_hot_cm145 | high | 3.21714 |
+| ff_hot_cm145 | low | 5.4114 |
 
 ## cmloop
 
@@ -128,48 +148,48 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|---|
 | limit | high | no row | no row | at least 60 deg | no row |
 | limit | low | no row | no row | at least 60 deg | no row |
-| ss_cold_hv | high | 4.6519e+07 | -102.88 | 77.1194 | 35.482 |
-| ss_cold_hv | low | 3.6191e+07 | -99.385 | 80.6147 | 32.923 |
-| ff_hot_lv | high | 3.3696e+07 | -96.434 | 83.5661 | 29.102 |
-| ff_hot_lv | low | 2.5725e+07 | -93.344 | 86.6559 | 26.141 |
-| slow_fastpass | high | 2.8493e+07 | -93.359 | 86.6412 | 24.545 |
-| slow_fastpass | low | 2.2358e+07 | -90.392 | 89.6083 | 21.528 |
-| fast_slowpass | high | 5.2622e+07 | -106.29 | 73.7149 | 36.663 |
-| fast_slowpass | low | 4.0383e+07 | -101.84 | 78.1589 | 33.946 |
-| mosss_hbtbcs_cold | high | 4.2513e+07 | -99.154 | 80.8465 | 28.112 |
-| mosss_hbtbcs_cold | low | 3.279e+07 | -95.166 | 84.8345 | 24.975 |
-| mosss_hbtbcs_hot | high | 2.8162e+07 | -91.965 | 88.035 | 20.486 |
-| mosss_hbtbcs_hot | low | 2.1933e+07 | -87.666 | 92.3342 | 17.152 |
-| mosff_hbtwcs_cold | high | 4.9591e+07 | -102.98 | 77.0223 | 36.089 |
-| mosff_hbtwcs_cold | low | 3.7979e+07 | -99.145 | 80.8546 | 33.49 |
-| mosff_hbtwcs_hot | high | 3.5676e+07 | -98.344 | 81.6561 | 34.41 |
-| mosff_hbtwcs_hot | low | 2.7368e+07 | -95.621 | 84.3788 | 31.844 |
-| ss_cold_cm135 | high | 4.2787e+07 | -100.29 | 79.7116 | 29.161 |
-| ss_cold_cm135 | low | 3.3239e+07 | -96.56 | 83.4401 | 26.013 |
-| ss_cold_cm145 | high | 3.7989e+07 | -93.824 | 86.1761 | 19.335 |
-| ss_cold_cm145 | low | 2.9268e+07 | -88.059 | 91.9406 | 15.502 |
-| ff_hot_cm135 | high | 3.2222e+07 | -96.899 | 83.1007 | 33.67 |
-| ff_hot_cm135 | low | 2.5013e+07 | -94.463 | 85.5369 | 31.354 |
-| ff_hot_cm145 | high | 3.4467e+07 | -97.488 | 82.512 | 33.374 |
-| ff_hot_cm145 | low | 2.637e+07 | -94.705 | 85.2953 | 30.875 |
+| ss_cold_hv | high | 4.6922e+07 | -108.23 | 71.7694 | 35.373 |
+| ss_cold_hv | low | 3.6579e+07 | -103.74 | 76.2634 | 32.823 |
+| ff_hot_lv | high | 3.5642e+07 | -101.24 | 78.7576 | 29.086 |
+| ff_hot_lv | low | 2.7336e+07 | -97.05 | 82.9499 | 26.132 |
+| slow_fastpass | high | 2.9741e+07 | -97.315 | 82.6852 | 24.752 |
+| slow_fastpass | low | 2.3371e+07 | -93.608 | 86.3916 | 21.75 |
+| fast_slowpass | high | 5.3427e+07 | -112.53 | 67.4702 | 36.556 |
+| fast_slowpass | low | 4.1217e+07 | -107.02 | 72.9785 | 33.843 |
+| mosss_hbtbcs_cold | high | 4.3331e+07 | -104.54 | 75.4559 | 28.2 |
+| mosss_hbtbcs_cold | low | 3.3751e+07 | -99.797 | 80.2025 | 25.074 |
+| mosss_hbtbcs_hot | high | 2.9375e+07 | -96.372 | 83.6283 | 20.791 |
+| mosss_hbtbcs_hot | low | 2.2955e+07 | -91.289 | 88.7115 | 17.45 |
+| mosff_hbtwcs_cold | high | 5.0864e+07 | -108.65 | 71.346 | 35.972 |
+| mosff_hbtwcs_cold | low | 3.9163e+07 | -103.74 | 76.2555 | 33.379 |
+| mosff_hbtwcs_hot | high | 3.7117e+07 | -102.96 | 77.0351 | 34.286 |
+| mosff_hbtwcs_hot | low | 2.8519e+07 | -99.203 | 80.7973 | 31.727 |
+| ss_cold_cm135 | high | 4.344e+07 | -105.38 | 74.6176 | 29.231 |
+| ss_cold_cm135 | low | 3.3868e+07 | -100.89 | 79.1127 | 26.095 |
+| ss_cold_cm145 | high | 3.9183e+07 | -98.77 | 81.2297 | 19.584 |
+| ss_cold_cm145 | low | 3.031e+07 | -92.186 | 87.8142 | 15.727 |
+| ff_hot_cm135 | high | 3.3736e+07 | -101.29 | 78.7084 | 33.511 |
+| ff_hot_cm135 | low | 2.6216e+07 | -97.798 | 82.2025 | 31.206 |
+| ff_hot_cm145 | high | 3.6118e+07 | -102.16 | 77.8355 | 33.245 |
+| ff_hot_cm145 | low | 2.7773e+07 | -98.29 | 81.71 | 30.755 |
 
 ## modes
 
-| Crossing | Range | vocm_startup_v | vocm_v | idd_ma | isteer1_ma | isteer2_ma | idd_pd_ma | vce_first | vce_second | vce_pd_v | vce_on_v | tail_high | tail_low | tail_released | tail_restarted | vce_tail_min_v |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| limit | both in turn | 1.4 to 1.5 V | 1.4 to 1.5 V | at most 24 mA at tt only | no row | no row | no row | no row | no row | at most 1.5 V | at most 1.5 V | no row | no row | no row | no row | no row |
-| ss_cold_hv | both in turn | 1.4584..1.4632 | 1.4584..1.4632 | 16.554..16.757 | 3.4079..3.529 | 3.4079..3.529 | 0.10024 | 1.3726 | 1.0602 | 1.37261 | 1.37261 | 0.4359 | 0.44096 | 0.4359 | 0.44096 | 0.4359 |
-| ff_hot_lv | both in turn | 1.45012..1.45453 | 1.45011..1.45453 | 16.593..16.79 | 3.6812..3.801 | 3.6812..3.801 | 0.1006 | 1.1303 | 1.0036 | 1.13028 | 1.13028 | 0.56773 | 0.57263 | 0.56773 | 0.57263 | 0.56773 |
-| slow_fastpass | both in turn | 1.44574..1.44899 | 1.44574..1.449 | 16.553..16.712 | 3.6913..3.7864 | 3.6913..3.7864 | 0.10062 | 1.1419 | 0.99978 | 1.14186 | 1.14186 | 0.54644 | 0.5504 | 0.54644 | 0.5504 | 0.54644 |
-| fast_slowpass | both in turn | 1.46033..1.46588 | 1.46033..1.46588 | 16.57..16.804 | 3.3769..3.5162 | 3.3769..3.5162 | 0.1002 | 1.3696 | 1.1347 | 1.36959 | 1.36959 | 0.45169 | 0.45749 | 0.45169 | 0.45749 | 0.45169 |
-| mosss_hbtbcs_cold | both in turn | 1.45003..1.45383 | 1.45003..1.45383 | 16.535..16.71 | 4.0498..4.1541 | 4.0498..4.1541 | 0.10029 | 1.297 | 1.0184 | 1.29701 | 1.29701 | 0.46067 | 0.46503 | 0.46067 | 0.46503 | 0.46067 |
-| mosss_hbtbcs_hot | both in turn | 1.44567..1.44818 | 1.44569..1.4482 | 16.539..16.686 | 4.1061..4.1904 | 4.1061..4.1904 | 0.1006 | 1.1684 | 1.0079 | 1.16844 | 1.16844 | 0.55666 | 0.56031 | 0.55666 | 0.56031 | 0.55666 |
-| mosff_hbtwcs_cold | both in turn | 1.45716..1.46267 | 1.45716..1.46267 | 16.574..16.805 | 2.9142..3.0544 | 2.9142..3.0544 | 0.1002 | 1.3191 | 1.0548 | 1.31912 | 1.31912 | 0.44605 | 0.4518 | 0.44605 | 0.4518 | 0.44605 |
-| mosff_hbtwcs_hot | both in turn | 1.45696..1.46218 | 1.45694..1.46217 | 16.594..16.816 | 2.9982..3.132 | 2.9982..3.132 | 0.10057 | 1.191 | 0.99509 | 1.19103 | 1.19103 | 0.53741 | 0.54292 | 0.53741 | 0.54292 | 0.53741 |
-| ss_cold_cm135 | both in turn | 1.40366..1.40758 | 1.40366..1.40758 | 16.521..16.701 | 4.189..4.2945 | 4.189..4.2945 | 0.10032 | 1.3328 | 1.0417 | 1.33275 | 1.33275 | 0.38539 | 0.38986 | 0.38539 | 0.38986 | 0.38539 |
-| ss_cold_cm145 | both in turn | 1.49723..1.49959 | 1.49723..1.49959 | 16.506..16.662 | 4.5578..4.6451 | 4.5578..4.6451 | 0.10028 | 1.2959 | 1.0253 | 1.29587 | 1.29587 | 0.48449 | 0.48835 | 0.48449 | 0.48835 | 0.48449 |
-| ff_hot_cm135 | both in turn | 1.40548..1.41059 | 1.40546..1.41058 | 16.615..16.832 | 2.254..2.3873 | 2.254..2.3873 | 0.10058 | 1.1835 | 0.95247 | 1.18348 | 1.18348 | 0.51855 | 0.52394 | 0.51855 | 0.52394 | 0.51855 |
-| ff_hot_cm145 | both in turn | **1.50967 missed** | **1.50966 missed** | 16.628..16.849 | 2.7386..2.8739 | 2.7386..2.8739 | 0.10053 | 1.1671 | 1.0484 | 1.16709 | 1.16709 | 0.61827 | 0.62376 | 0.61827 | 0.62376 | 0.61827 |
+| Crossing | Range | vocm_startup_v | vocm_v | idd_ma | isteer1_ma | isteer2_ma | vicm_high | tail_unit_v | vicm_low | idd_pd_ma | iinputs_pd_ma | vce_a | vce_b | vce_c | vce_d | vce_on_v | vce_pd_high | vce_pd_low | vce_pd_changes | vce_pd_v | tail_high | tail_low | vce_tail_min_v | release_vce_pair_v | release_vocm_min_v | release_vicm_min_v | release_vicm_dev_mv | release_isource_ma | release_vocm_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | both in turn | 1.4 to 1.5 V | 1.4 to 1.5 V | at most 24 mA at tt only | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | at most 1.5 V | no row | no row | no row | at most 1.5 V | no row | no row | no row | no row | no row | no row | no row | no row | no row |
+| ss_cold_hv | both in turn | 1.4526..1.46452 | 1.45249..1.46425 | 18.562..18.768 | 3.6721..3.8059 | 3.6721..3.8059 | 1.4066 | 0.10889 | 1.4118 | 0.10265 | 0.031335 | 1.1657 | 1.0912 | 1.164 | 1.2203 | 1.16579..1.22032 | 1.1657 | 1.0912 | 1.164 | 1.16566..1.16579 | 0.43605 | 0.44119 | 0.43605 | 0.53112..0.67511 | 1.1501..1.213 | 1.3586..1.3741 | 33.451..58.351 | 0.53786..1.4023 | 1.4601..1.465 |
+| ff_hot_lv | both in turn | 1.45132..1.46164 | 1.45107..1.46126 | 18.637..18.86 | 2.2555..2.3805 | 2.2555..2.3805 | 1.4075 | 0.091005 | 1.4131 | 0.10269 | 0.028692 | 0.95989 | 0.98298 | 0.99891 | 1.1265 | 1.00028..1.12654 | 0.95172 | 0.92088 | 0.95174 | 0.948253..0.951736 | 0.56858 | 0.57412 | 0.56858 | 0.58521..0.67185 | 1.3016..1.3335 | 1.3813..1.389 | 34.195..76.656 | 0.83572..1.7943 | 1.4568..1.4621 |
+| slow_fastpass | both in turn | 1.44698..1.45873 | 1.44688..1.45833 | 18.605..18.797 | 2.2713..2.3789 | 2.2713..2.3789 | 1.4064 | 0.091098 | 1.4112 | 0.10264 | 0.023593 | 0.99722 | 0.97814 | 0.99619 | 1.0847 | 0.994651..1.08474 | 0.99722 | 0.94509 | 0.99619 | 0.982908..0.997223 | 0.54761 | 0.5524 | 0.54761 | 0.56154..0.68173 | 1.2915..1.3255 | 1.3793..1.3873 | 34.743..62.418 | 0.82352..1.4729 | 1.4542..1.4587 |
+| fast_slowpass | both in turn | 1.45703..1.46717 | 1.45684..1.46691 | 18.588..18.824 | 3.6575..3.8113 | 3.6575..3.8113 | 1.4072 | 0.10884 | 1.4131 | 0.10265 | 0.038986 | 1.1195 | 1.0513 | 1.1199 | 1.2908 | 1.12232..1.29084 | 1.1195 | 1.0513 | 1.1199 | 1.11995..1.12232 | 0.45183 | 0.45772 | 0.45183 | 0.58361..0.66196 | 1.1269..1.2135 | 1.3544..1.3741 | 33.902..74.548 | 0.5339..1.7531 | 1.4617..1.4674 |
+| mosss_hbtbcs_cold | both in turn | 1.45113..1.46153 | 1.45103..1.46126 | 18.571..18.773 | 2.9326..3.0544 | 2.9326..3.0544 | 1.4072 | 0.09908 | 1.4122 | 0.10265 | 0.031687 | 1.1285 | 1.062 | 1.1286 | 1.2088 | 1.12425..1.20875 | 1.1285 | 1.062 | 1.1286 | 1.12425..1.12863 | 0.46153 | 0.46656 | 0.46153 | 0.59127..0.66246 | 1.168..1.2391 | 1.3618..1.3763 | 32.19..63.219 | 0.56664..1.5082 | 1.4572..1.462 |
+| mosss_hbtbcs_hot | both in turn | 1.44607..1.46151 | 1.4469..1.46112 | 18.599..18.792 | 3.0534..3.17 | 3.0534..3.17 | 1.407 | 0.10094 | 1.4118 | 0.10264 | 0.023867 | 0.9937 | 0.9912 | 1.0058 | 1.03 | 1.00707..1.03002 | 0.9937 | 0.93659 | 0.99254 | 0.980051..0.993696 | 0.55811 | 0.56291 | 0.55811 | 0.4919..0.64791 | 1.2763..1.3075 | 1.3784..1.3862 | 31.296..48.859 | 0.76515..1.2126 | 1.4546..1.4588 |
+| mosff_hbtwcs_cold | both in turn | 1.4544..1.46402 | 1.45423..1.46375 | 18.593..18.828 | 2.8897..3.0318 | 2.8897..3.0318 | 1.407 | 0.099142 | 1.4129 | 0.10265 | 0.038535 | 1.1068 | 1.0476 | 1.108 | 1.2852 | 1.11159..1.2852 | 1.1068 | 1.0476 | 1.108 | 1.10799..1.11159 | 0.4462 | 0.45205 | 0.4462 | 0.58349..0.717 | 1.1372..1.2424 | 1.3579..1.3762 | 34.996..77.735 | 0.55961..1.8122 | 1.4586..1.4642 |
+| mosff_hbtwcs_hot | both in turn | 1.45236..1.46358 | 1.45219..1.46322 | 18.612..18.837 | 2.9909..3.1276 | 2.9909..3.1276 | 1.4064 | 0.10106 | 1.412 | 0.10269 | 0.028342 | 0.98681 | 0.97886 | 0.98902 | 1.1443 | 0.990605..1.14428 | 0.98681 | 0.93622 | 0.98733 | 0.985625..0.987333 | 0.53756 | 0.54317 | 0.53756 | 0.56425..0.67432 | 1.2812..1.3135 | 1.3784..1.3862 | 32.095..70.805 | 0.76895..1.6555 | 1.4583..1.4636 |
+| ss_cold_cm135 | both in turn | 1.40473..1.41485 | 1.40461..1.41458 | 18.555..18.759 | 3.45..3.5818 | 3.45..3.5818 | 1.3567 | 0.10885 | 1.3617 | 0.10265 | 0.02975 | 1.1647 | 1.0928 | 1.1649 | 1.2461 | 1.1626..1.24611 | 1.1647 | 1.0928 | 1.1649 | 1.1626..1.1649 | 0.38616 | 0.39122 | 0.38616 | 0.5738..0.68217 | 1.1128..1.1717 | 1.311..1.3253 | 32.642..62.674 | 0.58697..1.488 | 1.4106..1.4155 |
+| ss_cold_cm145 | both in turn | **1.51406 missed** | **1.5138 missed** | 18.567..18.776 | 3.8936..4.0288 | 3.8936..4.0288 | 1.4566 | 0.10894 | 1.4618 | 0.10265 | 0.032821 | 1.1619 | 1.0896 | 1.1658 | 1.1947 | 1.15258..1.1947 | 1.1619 | 1.0896 | 1.1658 | 1.15258..1.16578 | 0.48593 | 0.49113 | 0.48593 | 0.49771..0.66518 | 1.1846..1.2548 | 1.4058..1.4228 | 34.277..55.923 | 0.55441..1.3128 | 1.5096..1.5145 |
+| ff_hot_cm135 | both in turn | 1.40247..1.4121 | 1.40221..1.4117 | 18.63..18.851 | 2.0334..2.1572 | 2.0334..2.1572 | 1.3576 | 0.090957 | 1.3631 | 0.10268 | 0.027603 | 0.97505 | 0.97461 | 0.95366 | 1.152 | 0.950764..1.15196 | 0.95365 | 0.90576 | 0.95366 | 0.950764..0.953661 | 0.51871 | 0.52421 | 0.51871 | 0.61402..0.67785 | 1.2596..1.2918 | 1.3329..1.3402 | 36.469..81.739 | 0.88079..1.8963 | 1.4073..1.4126 |
+| ff_hot_cm145 | both in turn | **1.51113 missed** | **1.51076 missed** | 18.643..18.867 | 2.4774..2.6031 | 2.4774..2.6031 | 1.4574 | 0.091053 | 1.463 | 0.10269 | 0.029713 | 0.95424 | 1.0326 | 1.0484 | 1.1011 | 1.04983..1.10106 | 0.968 | 0.9706 | 0.97998 | 0.976594..0.979977 | 0.61844 | 0.62402 | 0.61844 | 0.56282..0.66558 | 1.3446..1.3756 | 1.4297..1.4378 | 32.095..71.634 | 0.79046..1.6931 | 1.5062..1.5115 |
 
 ## tran
 
@@ -177,81 +197,81 @@ These figures miss a stretch row, which gates nothing.
 |---|---|---|---|---|
 | limit | high | no row | no row | 11 to 14 dB |
 | limit | low | no row | no row | no row |
-| ss_cold_hv | high | 0.02 | 0.046781 | 13.4015 |
-| ss_cold_hv | low | 0.02 | 0.021724 | 6.7389 |
-| ff_hot_lv | high | 0.02 | 0.038148 | 11.6295 |
-| ff_hot_lv | low | 0.02 | 0.019881 | 5.9689 |
-| slow_fastpass | high | 0.02 | 0.035861 | 11.0926 |
-| slow_fastpass | low | 0.02 | 0.019909 | 5.9813 |
-| fast_slowpass | high | 0.02 | 0.049553 | 13.9014 |
-| fast_slowpass | low | 0.02 | 0.021689 | 6.7247 |
-| mosss_hbtbcs_cold | high | 0.02 | 0.045678 | 13.1943 |
-| mosss_hbtbcs_cold | low | 0.02 | 0.021874 | 6.7985 |
-| mosss_hbtbcs_hot | high | 0.02 | 0.038715 | 11.7576 |
-| mosss_hbtbcs_hot | low | 0.02 | 0.020676 | 6.3096 |
-| mosff_hbtwcs_cold | high | 0.02 | 0.04562 | 13.1832 |
-| mosff_hbtwcs_cold | low | 0.02 | 0.020923 | 6.4127 |
-| mosff_hbtwcs_hot | high | 0.02 | 0.039544 | 11.9417 |
-| mosff_hbtwcs_hot | low | 0.02 | 0.019896 | 5.9752 |
-| ss_cold_cm135 | high | 0.02 | 0.045889 | 13.2342 |
-| ss_cold_cm135 | low | 0.02 | 0.02166 | 6.7133 |
-| ss_cold_cm145 | high | 0.02 | 0.044989 | 13.0621 |
-| ss_cold_cm145 | low | 0.02 | 0.021226 | 6.5375 |
-| ff_hot_cm135 | high | 0.02 | 0.039288 | 11.8853 |
-| ff_hot_cm135 | low | 0.02 | 0.020142 | 6.0821 |
-| ff_hot_cm145 | high | 0.02 | 0.038973 | 11.8154 |
-| ff_hot_cm145 | low | 0.02 | 0.019944 | 5.9962 |
+| ss_cold_hv | high | 0.02 | 0.046754 | **not judged** |
+| ss_cold_hv | low | 0.02 | 0.02173 | 6.7413 |
+| ff_hot_lv | high | 0.02 | 0.038092 | **not judged** |
+| ff_hot_lv | low | 0.02 | 0.019887 | 5.9715 |
+| slow_fastpass | high | 0.02 | 0.035791 | **not judged** |
+| slow_fastpass | low | 0.02 | 0.019919 | 5.9855 |
+| fast_slowpass | high | 0.02 | 0.049531 | **not judged** |
+| fast_slowpass | low | 0.02 | 0.021693 | 6.7266 |
+| mosss_hbtbcs_cold | high | 0.02 | 0.045627 | **not judged** |
+| mosss_hbtbcs_cold | low | 0.02 | 0.021881 | 6.8016 |
+| mosss_hbtbcs_hot | high | 0.02 | 0.038627 | **not judged** |
+| mosss_hbtbcs_hot | low | 0.02 | 0.020687 | 6.314 |
+| mosff_hbtwcs_cold | high | 0.02 | 0.045605 | **not judged** |
+| mosff_hbtwcs_cold | low | 0.02 | 0.020928 | 6.4146 |
+| mosff_hbtwcs_hot | high | 0.02 | 0.039508 | **not judged** |
+| mosff_hbtwcs_hot | low | **run failed** | **run failed** | **run failed** |
+| ss_cold_cm135 | high | 0.02 | 0.04585 | **not judged** |
+| ss_cold_cm135 | low | 0.02 | 0.021668 | 6.7166 |
+| ss_cold_cm145 | high | 0.02 | 0.044938 | **not judged** |
+| ss_cold_cm145 | low | 0.02 | 0.021235 | 6.5412 |
+| ff_hot_cm135 | high | 0.02 | 0.039252 | **not judged** |
+| ff_hot_cm135 | low | 0.02 | 0.020145 | 6.0836 |
+| ff_hot_cm145 | high | 0.02 | 0.03893 | **not judged** |
+| ff_hot_cm145 | low | 0.02 | 0.019948 | 5.9979 |
 
 ## tail
 
 | Crossing | Range | units_covered | itail1_ma | itail2_ma | ibias_ua | vce_tail_min_v | vce_max_v | vce_pd_max_v | idd_bias_ma | itail_050_ma | itail_075_ma | vce_tail_min_050_v | ibias_100_ua | ibias_vdd_ua | itail_pd_ua | ibias_pd_ua | idd_pd_ua | itail_ramp_max_ma | itail_pd_max_ma | itail_end_ma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | no range pin | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row |
-| ss_cold_hv | no range pin | 1 | 7.9877 | 7.9877 | 49.347 | 0.50102 | 0.69084 | 1.0237 | 0.045971 | 7.9801 | 7.9973 | 0.39112 | 49.344 | 49.353 | 27.757 | 2.4929e-08 | 2.022e-08 | 8.046 | 0.013907 | 7.9877 |
-| ff_hot_lv | no range pin | 1 | 7.9946 | 7.9946 | 51.001 | 0.51903 | 0.70885 | 1.089 | 0.038103 | 7.9853 | 8.0063 | 0.40913 | 50.997 | 51.006 | 18.691 | 2.7114e-06 | 0.0012403 | 8.038 | 0.0093725 | 7.9946 |
-| slow_fastpass | no range pin | 1 | 7.9877 | 7.9877 | 51.219 | 0.51891 | 0.70874 | 1.0057 | 0.073959 | 7.9789 | 7.9988 | 0.40901 | 51.215 | 51.224 | 15.339 | 2.3878e-06 | 7.5077e-05 | 8.0324 | 0.0077273 | 7.9877 |
-| fast_slowpass | no range pin | 1 | 7.9906 | 7.9906 | 49.079 | 0.50109 | 0.6909 | 1.1127 | 0.029133 | 7.9826 | 8.0008 | 0.3912 | 49.077 | 49.087 | 34.507 | 1.7302e-07 | 1.3361e-06 | 8.0488 | 0.017297 | 7.9906 |
-| mosss_hbtbcs_cold | no range pin | 1 | 7.9882 | 7.9882 | 49.744 | 0.51085 | 0.70067 | 1.0162 | 0.031062 | 7.9795 | 7.9992 | 0.40096 | 49.741 | 49.749 | 23.679 | 2.5103e-08 | 2.015e-08 | 8.0363 | 0.011872 | 7.9882 |
-| mosss_hbtbcs_hot | no range pin | 1 | 7.9954 | 7.9954 | 49.984 | 0.50909 | 0.69891 | 0.98898 | 0.036081 | 7.9868 | 8.0063 | 0.3992 | 49.98 | 49.988 | 15.339 | 2.3935e-06 | 7.5077e-05 | 8.0425 | 0.0076994 | 7.9954 |
-| mosff_hbtwcs_cold | no range pin | 1 | 7.9865 | 7.9865 | 50.036 | 0.51077 | 0.7006 | 1.124 | 0.047932 | 7.9783 | 7.9968 | 0.40088 | 50.032 | 50.043 | 34.507 | 1.7302e-07 | 1.3361e-06 | 8.0411 | 0.017296 | 7.9865 |
-| mosff_hbtwcs_hot | no range pin | 1 | 7.9903 | 7.9903 | 50.191 | 0.50894 | 0.69876 | 1.0999 | 0.071898 | 7.9822 | 8.0006 | 0.39904 | 50.188 | 50.198 | 21.428 | 2.7039e-06 | 0.0011416 | 8.0447 | 0.010739 | 7.9903 |
-| ss_cold_cm135 | no range pin | 1 | 7.9873 | 7.9873 | 49.346 | 0.50102 | 0.69085 | 1.0227 | 0.045963 | 7.9797 | 7.9969 | 0.39113 | 49.343 | 49.35 | 23.679 | 2.5103e-08 | 2.013e-08 | 8.0403 | 0.01185 | 7.9873 |
-| ss_cold_cm145 | no range pin | 1 | 7.9873 | 7.9873 | 49.346 | 0.50102 | 0.69085 | 1.0227 | 0.045963 | 7.9797 | 7.9969 | 0.39113 | 49.343 | 49.35 | 23.679 | 2.5103e-08 | 2.013e-08 | 8.0403 | 0.01185 | 7.9873 |
-| ff_hot_cm135 | no range pin | 1 | 7.9951 | 7.9951 | 51.002 | 0.51902 | 0.70884 | 1.0901 | 0.038105 | 7.9858 | 8.0068 | 0.40913 | 50.998 | 51.01 | 21.428 | 2.7098e-06 | 0.0011416 | 8.0429 | 0.01075 | 7.9951 |
-| ff_hot_cm145 | no range pin | 1 | 7.9951 | 7.9951 | 51.002 | 0.51902 | 0.70884 | 1.0901 | 0.038105 | 7.9858 | 8.0068 | 0.40913 | 50.998 | 51.01 | 21.428 | 2.7098e-06 | 0.0011416 | 8.0429 | 0.01075 | 7.9951 |
+| ss_cold_hv | no range pin | 1 | 7.9873 | 7.9873 | 49.346 | 0.50102 | 0.69085 | 1.062 | 0.049245 | 7.9798 | 7.997 | 0.39113 | 49.343 | 49.352 | 27.757 | 2.4929e-08 | 2.0265e-08 | 7.9872 | 0.013885 | 7.9871 |
+| ff_hot_lv | no range pin | 1 | 7.9943 | 7.9943 | 51 | 0.51903 | 0.70885 | 1.056 | 0.039994 | 7.9849 | 8.006 | 0.40914 | 50.996 | 51.005 | 18.691 | 2.7114e-06 | 0.0012796 | 7.9935 | 0.009357 | 7.9481 |
+| slow_fastpass | no range pin | 1 | 7.987 | 7.987 | 51.217 | 0.51892 | 0.70874 | 1.0148 | 0.08022 | 7.9782 | 7.9981 | 0.40902 | 51.213 | 51.222 | 15.339 | 2.3878e-06 | 7.7937e-05 | 7.9665 | 0.0077406 | 7.5995 |
+| fast_slowpass | no range pin | 1 | 7.9905 | 7.9905 | 49.079 | 0.50109 | 0.6909 | 1.0781 | 0.030029 | 7.9824 | 8.0007 | 0.3912 | 49.076 | 49.086 | 34.507 | 1.7302e-07 | 1.8387e-06 | 7.9904 | 0.017327 | 7.9903 |
+| mosss_hbtbcs_cold | no range pin | 1 | 7.988 | 7.988 | 49.743 | 0.51086 | 0.70067 | 1.0359 | 0.032357 | 7.9794 | 7.999 | 0.40096 | 49.74 | 49.748 | 23.679 | 2.5103e-08 | 2.8555e-08 | 7.9879 | 0.011864 | 7.9878 |
+| mosss_hbtbcs_hot | no range pin | 1 | 7.9951 | 7.9951 | 49.983 | 0.5091 | 0.69891 | 0.96312 | 0.037972 | 7.9865 | 8.006 | 0.39921 | 49.98 | 49.988 | 15.339 | 2.3935e-06 | 7.7938e-05 | 7.8746 | 0.0076828 | 7.1549 |
+| mosff_hbtwcs_cold | no range pin | 1 | 7.9862 | 7.9862 | 50.035 | 0.51078 | 0.70259 | 1.0883 | 0.050874 | 7.978 | 7.9965 | 0.40088 | 50.032 | 50.042 | 34.507 | 1.7302e-07 | 1.8387e-06 | 7.9861 | 0.017317 | 7.986 |
+| mosff_hbtwcs_hot | no range pin | 1 | 7.9897 | 7.9897 | 50.19 | 0.50894 | 0.69877 | 1.0663 | 0.078162 | 7.9815 | 8 | 0.39905 | 50.187 | 50.197 | 21.428 | 2.7039e-06 | 0.0011841 | 7.9889 | 0.010722 | 7.9327 |
+| ss_cold_cm135 | no range pin | 1 | 7.9869 | 7.9869 | 49.345 | 0.50103 | 0.69093 | 1.0676 | 0.049218 | 7.9794 | 7.9966 | 0.39113 | 49.342 | 49.349 | 23.679 | 2.5103e-08 | 2.8555e-08 | 7.9868 | 0.011844 | 7.9861 |
+| ss_cold_cm145 | no range pin | 1 | 7.9869 | 7.9869 | 49.345 | 0.50103 | 0.69093 | 1.0676 | 0.049218 | 7.9794 | 7.9966 | 0.39113 | 49.342 | 49.349 | 23.679 | 2.5103e-08 | 2.8555e-08 | 7.9868 | 0.011844 | 7.9861 |
+| ff_hot_cm135 | no range pin | 1 | 7.9947 | 7.9947 | 51.001 | 0.51903 | 0.70884 | 1.0568 | 0.039996 | 7.9854 | 8.0065 | 0.40913 | 50.997 | 51.01 | 21.428 | 2.7098e-06 | 0.0011841 | 7.9945 | 0.010724 | 7.9889 |
+| ff_hot_cm145 | no range pin | 1 | 7.9947 | 7.9947 | 51.001 | 0.51903 | 0.70884 | 1.0568 | 0.039996 | 7.9854 | 8.0065 | 0.40913 | 50.997 | 51.01 | 21.428 | 2.7098e-06 | 0.0011841 | 7.9945 | 0.010724 | 7.9889 |
 
 ## cmfb
 
 | Crossing | Range | vocm_v | vicm_v | isteer1_ma | isteer2_ma | vheader_mv | idd_bias_ma | vgate_v | vibias_v | isteer_max_ma | vout_max_v | isteer_pd_ua | iheader_pd_ua | idd_pd_ua | vgate_pd_v | vout_pd_v | sweep_points | sweep_points_in_range | vocm_sweep_min_v | vocm_sweep_max_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | no range pin | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row | no row |
-| ss_cold_hv | no range pin | 1.4631 | 1.4084 | 2.4807 | 2.4807 | 45.679 | 0.16263 | 1.2263 | 1.6185 | 6.6983 | 2.0204 | 1.6585e-08 | 1.6485e-07 | 2.2575e-07 | 2.625 | 1.4 | 15 | 15 | 1.4514 | 1.4657 |
-| ff_hot_lv | no range pin | 1.4537 | 1.4083 | 2.7904 | 2.7904 | 37.517 | 0.16596 | 1.1273 | 1.5516 | 6.4495 | 1.8632 | 0.0019808 | 0.020177 | 0.024282 | 2.375 | 1.4 | 15 | 15 | 1.4499 | 1.4631 |
-| slow_fastpass | no range pin | 1.4512 | 1.4079 | 2.8668 | 2.8668 | 53.813 | 0.16245 | 0.93909 | 1.4356 | 5.8967 | 1.7945 | 0.00014756 | 0.0016127 | 0.0019552 | 2.375 | 1.4 | 15 | 15 | 1.4454 | 1.461 |
-| fast_slowpass | no range pin | 1.4649 | 1.4086 | 2.4135 | 2.4135 | 29.859 | 0.1657 | 1.4052 | 1.7358 | 7.1768 | 2.0884 | 7.2801e-07 | 7.5153e-06 | 1.6521e-05 | 2.625 | 1.4 | 15 | 15 | 1.4572 | 1.4673 |
-| mosss_hbtbcs_cold | no range pin | 1.4548 | 1.4079 | 3.2636 | 3.2636 | 41.558 | 0.16226 | 0.85667 | 1.3685 | 6.1722 | 1.8098 | 1.5844e-08 | 1.57e-07 | 1.751e-07 | 2.375 | 1.4 | 15 | 15 | 1.4503 | 1.4623 |
-| mosss_hbtbcs_hot | no range pin | 1.4535 | 1.4076 | 3.3445 | 3.3445 | 48.843 | 0.16237 | 0.84337 | 1.4356 | 5.8882 | 1.7683 | 0.00014756 | 0.0016127 | 0.0019552 | 2.375 | 1.4 | 15 | 15 | 1.4445 | 1.4634 |
-| mosff_hbtwcs_cold | no range pin | 1.461 | 1.4087 | 1.8725 | 1.8725 | 32.699 | 0.16572 | 1.501 | 1.7358 | 7.2601 | 2.111 | 7.2801e-07 | 7.5153e-06 | 1.6506e-05 | 2.625 | 1.4 | 15 | 15 | 1.4541 | 1.4638 |
-| mosff_hbtwcs_hot | no range pin | 1.4618 | 1.4088 | 1.9816 | 1.9816 | 39.425 | 0.16626 | 1.5139 | 1.8016 | 7.0033 | 2.0751 | 0.0020475 | 0.020914 | 0.026929 | 2.625 | 1.4 | 15 | 15 | 1.452 | 1.465 |
-| ss_cold_cm135 | no range pin | 1.4091 | 1.3579 | 3.4415 | 3.4415 | 40.039 | 0.16096 | 0.81879 | 1.3685 | 6.2188 | 1.7766 | 1.599e-08 | 1.5855e-07 | 1.8189e-07 | 2.375 | 1.35 | 15 | 15 | 1.4047 | 1.4161 |
-| ss_cold_cm145 | no range pin | 1.5059 | 1.4574 | 3.9062 | 3.9062 | 35.992 | 0.16318 | 0.74078 | 1.3685 | 6.0794 | 1.7934 | 1.5698e-08 | 1.5547e-07 | 1.7712e-07 | 2.375 | 1.45 | 15 | 15 | 1.4945 | 1.5153 |
-| ff_hot_cm135 | no range pin | 1.4093 | 1.3592 | 1.0625 | 1.0625 | 45.394 | 0.16544 | 1.7101 | 1.8016 | 7.1653 | 2.0908 | 0.0020611 | 0.021066 | 0.02711 | 2.625 | 1.35 | 15 | 15 | 1.4012 | 1.4161 |
-| ff_hot_cm145 | no range pin | 1.5079 | 1.4589 | 1.6357 | 1.6357 | 41.668 | 0.16701 | 1.586 | 1.8016 | 6.9904 | 2.1058 | 0.0020341 | 0.020764 | 0.02675 | 2.625 | 1.45 | 15 | 15 | 1.4977 | 1.5116 |
+| ss_cold_hv | no range pin | 1.464 | 1.4085 | 2.441 | 2.441 | 38.569 | 1.1954 | 1.2312 | 1.6185 | 6.6788 | 2.0217 | 4.1972e-08 | 3.3385e-07 | 6.5932e-07 | 2.625 | 1.4 | 15 | 15 | 1.4525 | 1.4666 |
+| ff_hot_lv | no range pin | 1.4545 | 1.4084 | 2.7584 | 2.7584 | 32.734 | 1.1984 | 1.1309 | 1.5516 | 6.4318 | 1.8642 | 0.0019962 | 0.027245 | 0.031691 | 2.375 | 1.4 | 15 | 15 | 1.4507 | 1.464 |
+| slow_fastpass | no range pin | 1.4522 | 1.4081 | 2.809 | 2.809 | 44.564 | 1.1876 | 0.94752 | 1.4356 | 5.8709 | 1.7967 | 0.00016302 | 0.0023035 | 0.0026717 | 2.375 | 1.4 | 15 | 15 | 1.4465 | 1.4621 |
+| fast_slowpass | no range pin | 1.4657 | 1.4088 | 2.3939 | 2.3939 | 26.753 | 1.2143 | 1.4067 | 1.7358 | 7.1635 | 2.0891 | 7.5753e-07 | 1.0079e-05 | 1.7119e-05 | 2.625 | 1.4 | 15 | 15 | 1.4581 | 1.4682 |
+| mosss_hbtbcs_cold | no range pin | 1.4557 | 1.408 | 3.2232 | 3.2232 | 34.75 | 1.1873 | 0.8614 | 1.3685 | 6.1512 | 1.8113 | 3.5719e-08 | 3.0379e-07 | 5.6356e-07 | 2.375 | 1.4 | 15 | 15 | 1.4513 | 1.4632 |
+| mosss_hbtbcs_hot | no range pin | 1.4545 | 1.4078 | 3.2956 | 3.2956 | 40.387 | 1.1875 | 0.85021 | 1.4356 | 5.8645 | 1.7704 | 0.00016302 | 0.0023035 | 0.0026717 | 2.375 | 1.4 | 15 | 15 | 1.4458 | 1.4643 |
+| mosff_hbtwcs_cold | no range pin | 1.4616 | 1.4088 | 1.8495 | 1.8495 | 29.321 | 1.2245 | 1.503 | 1.7358 | 7.2444 | 2.1113 | 7.5753e-07 | 1.0079e-05 | 1.7117e-05 | 2.625 | 1.4 | 15 | 15 | 1.455 | 1.4647 |
+| mosff_hbtwcs_hot | no range pin | 1.4626 | 1.4089 | 1.9527 | 1.9527 | 34.87 | 1.208 | 1.5175 | 1.8016 | 6.9877 | 2.0759 | 0.0020669 | 0.028175 | 0.034543 | 2.625 | 1.4 | 15 | 15 | 1.4528 | 1.4658 |
+| ss_cold_cm135 | no range pin | 1.41 | 1.358 | 3.4046 | 3.4046 | 33.455 | 1.1859 | 0.82304 | 1.3685 | 6.1991 | 1.7781 | 3.7028e-08 | 3.0977e-07 | 5.7954e-07 | 2.375 | 1.35 | 15 | 15 | 1.4057 | 1.4171 |
+| ss_cold_cm145 | no range pin | 1.5069 | 1.4576 | 3.8731 | 3.8731 | 30.052 | 1.1883 | 0.74447 | 1.3685 | 6.0598 | 1.7949 | 3.4408e-08 | 2.9781e-07 | 5.6575e-07 | 2.375 | 1.45 | 15 | 15 | 1.4957 | 1.5162 |
+| ff_hot_cm135 | no range pin | 1.4102 | 1.3593 | 1.0281 | 1.0281 | 40.189 | 1.2071 | 1.7158 | 1.8016 | 7.1486 | 2.0917 | 0.0020813 | 0.028364 | 0.03476 | 2.625 | 1.35 | 15 | 15 | 1.4021 | 1.4173 |
+| ff_hot_cm145 | no range pin | 1.5087 | 1.4591 | 1.6036 | 1.6036 | 36.875 | 1.2088 | 1.5904 | 1.8016 | 6.9738 | 2.1067 | 0.0020526 | 0.027987 | 0.034327 | 2.625 | 1.45 | 15 | 15 | 1.4986 | 1.5125 |
 
 ## cmfb_loop
 
 | Crossing | Range | vgate_v | gain_db | ugf_hz | phase_at_ugf | pm_deg |
 |---|---|---|---|---|---|---|
 | limit | no range pin | no row | no row | no row | no row | no row |
-| ss_cold_hv | no range pin | 1.2263 | 34.149 | 3.4641e+07 | -94.472 | 85.528 |
-| ff_hot_lv | no range pin | 1.1273 | 29.666 | 2.6061e+07 | -92.601 | 87.399 |
-| slow_fastpass | no range pin | 0.93909 | 27.241 | 2.3246e+07 | -91.581 | 88.419 |
-| fast_slowpass | no range pin | 1.4052 | 34.855 | 3.7811e+07 | -95.079 | 84.921 |
-| mosss_hbtbcs_cold | no range pin | 0.85667 | 29.937 | 3.4038e+07 | -93.517 | 86.483 |
-| mosss_hbtbcs_hot | no range pin | 0.84337 | 25.356 | 2.3912e+07 | -91.225 | 88.775 |
-| mosff_hbtwcs_cold | no range pin | 1.501 | 33.725 | 3.362e+07 | -94.084 | 85.916 |
-| mosff_hbtwcs_hot | no range pin | 1.5139 | 32.287 | 2.5314e+07 | -93.095 | 86.905 |
-| ss_cold_cm135 | no range pin | 0.81879 | 30.777 | 3.5103e+07 | -94.106 | 85.894 |
-| ss_cold_cm145 | no range pin | 0.74078 | 24.962 | 3.3086e+07 | -92.098 | 87.903 |
-| ff_hot_cm135 | no range pin | 1.7101 | 29.366 | 1.867e+07 | -91.31 | 88.69 |
-| ff_hot_cm145 | no range pin | 1.586 | 30.771 | 2.2677e+07 | -92.222 | 87.778 |
+| ss_cold_hv | no range pin | 1.2312 | 34.104 | 3.53e+07 | -98.439 | 81.561 |
+| ff_hot_lv | no range pin | 1.1309 | 29.664 | 2.7502e+07 | -95.648 | 84.352 |
+| slow_fastpass | no range pin | 0.94752 | 27.334 | 2.4192e+07 | -94.39 | 85.61 |
+| fast_slowpass | no range pin | 1.4067 | 34.833 | 3.9079e+07 | -99.36 | 80.64 |
+| mosss_hbtbcs_cold | no range pin | 0.8614 | 29.975 | 3.5154e+07 | -97.322 | 82.678 |
+| mosss_hbtbcs_hot | no range pin | 0.85021 | 25.53 | 2.4906e+07 | -94.326 | 85.674 |
+| mosff_hbtwcs_cold | no range pin | 1.503 | 33.693 | 3.4916e+07 | -97.704 | 82.296 |
+| mosff_hbtwcs_hot | no range pin | 1.5175 | 32.247 | 2.6392e+07 | -96.14 | 83.859 |
+| ss_cold_cm135 | no range pin | 0.82304 | 30.812 | 3.6082e+07 | -98.25 | 81.75 |
+| ss_cold_cm145 | no range pin | 0.74447 | 25.112 | 3.4277e+07 | -96.059 | 83.941 |
+| ff_hot_cm135 | no range pin | 1.7158 | 29.252 | 1.9399e+07 | -93.382 | 86.618 |
+| ff_hot_cm145 | no range pin | 1.5904 | 30.712 | 2.3712e+07 | -94.786 | 85.214 |

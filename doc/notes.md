@@ -24,13 +24,13 @@ The core (gs_core) is drawn by layout/gs_core.py from the kit's PCells and simul
 
 **The first drawing cost 4.5 GHz of bandwidth.** Its extraction carried 78 fF on each input and 100 fF on each output (13 fF between the outputs, 25 fF from each output and input to its emitter, and perimeter loops of the input and output nets around the array), and e1 and e2 shared 72 fF under a 30 um TopMetal2 trunk. The high-range bandwidth fell from 13.3 GHz (schematic) to 8.8 GHz at tt and 7.4 GHz at ss_hot, below the 8 GHz limit, and S22 to -9.4 dB at ss_hot (`signoff sim signoff/gainstage.toml sp` at every corner). Removing every extracted capacitor gave back 12.3 GHz, so the wiring was the cause. The second drawing puts the base and collector lines of each row on Metal1 with an emitter-tied strip between them, the four spines on Metal4 beside the array with each output next to the other side's input, Rc to the right of the array, and Re and the Re switch directly below it with the emitter strips running straight down. The Rf switch's source and drain meet only on its own Metal1, which took 14.6 fF to 4.0 fF between its two nodes. Its extraction carries 44 fF on each input and 55 fF to 57 fF on each output, with the couplings below (`make couplings`). The area went from 15623 um2 to 12316 um2.
 
-| Coupling | First drawing | Second drawing | Now (fourth) |
-|---|---|---|---|
-| outp to inn (adds to XCN1) | 7.15 fF | 2.72 fF | 4.69 fF |
-| outp to inp (adds to the pair's Ccb) | 4.20 fF | 0.89 fF | 1.72 fF |
-| outn to inp | 5.73 fF | 2.92 fF | 4.65 fF |
-| outp to outn | 13.1 fF | 3.89 fF | 4.83 fF |
-| inp to inn | 9.1 fF | 3.25 fF | 3.49 fF |
+| Coupling | First drawing | Second drawing | Fourth drawing | Sixth drawing (now) |
+|---|---|---|---|---|
+| outp to inn (adds to XCN1) | 7.15 fF | 2.72 fF | 4.69 fF | 4.70 fF |
+| outp to inp (adds to the pair's Ccb) | 4.20 fF | 0.89 fF | 1.72 fF | 0.88 fF |
+| outn to inp | 5.73 fF | 2.92 fF | 4.65 fF | 4.61 fF |
+| outp to outn | 13.1 fF | 3.89 fF | 4.83 fF | 3.36 fF |
+| inp to inn | 9.1 fF | 3.25 fF | 3.49 fF | 3.49 fF |
 
 The third and fourth drawings (below, under the wiring resistance and the current density) have 47.8 fF and 46.5 fF on the inputs and 66.8 fF and 70.4 fF on the outputs in the fourth.
 
@@ -41,6 +41,8 @@ The third and fourth drawings (below, under the wiring resistance and the curren
 **S11 and S22 keep less than a fifth of their window.** The aim of -11.5 dB at every corner is met on the schematic (-12.35 dB and -12.05 dB at ss_hot with the wiring estimates of gainstage.spice) and missed on the extraction (-11.41 dB and -10.12 dB at ss_hot, high range, in signoff run on the fourth drawing, whose row feeds cost 0.08 dB and 0.13 dB and whose wider collector lines a further 0.07 dB of S22). At ss_hot the output holds about 390 fF at 5 GHz: 95 fF of neutralization, 76 fF of steering drains, 50 fF of the specified load, 33 fF of pair collectors, 30 fF behind the Rf branch and 55 fF of wiring. Three recorded attempts: the Rf switch moved and the termination added (schematic, -12.05 dB), the wiring capacitance cut to about half in the second drawing (-10.1 dB), and the neutralization rebalanced with the steering devices on shared drains (-10.3 dB). A smaller Rf switch (40 um) was tried on the schematic and made S22 0.2 dB worse, because the shorter Rf halves isolate its junctions less.
 
 **The collector lines exceeded the kit's current density.** In the second drawing each row's 1 um collector line on Metal1 took all of its 2 mA at the Rc end, against the 1 mA/um of the kit's tech LEF, and the third drawing made the left ends worse: with every row tapped on the left, the steering current arrives there through the output port, up to 1.12 mA a row at ss_cold, on segments tapered for none (0.24 um). In the fourth drawing each segment is as wide as the larger of the two currents that can pass it at 1 mA/um: Rc's share from the right (a quarter of the 8 mA tail less the steering current, 0.88 mA at ss_cold to 1.4 mA at ff_cold) and the steering share from the left (0.6 mA to 1.12 mA). The line is 0.32 um where the two meet and 1.4 um at Rc, and each left tap is 1.2 um. This added about 2.5 fF to each output and took S22 at ss_hot from -10.19 dB to -10.12 dB and the bandwidth from 8.81 GHz to 8.77 GHz (`signoff sim signoff/gainstage.toml sp --corner ss_hot`). A Metal2 strap over the lines, the other way to the same density, cost 28 fF per output. The collector line now has 9.9 ohm end to end instead of 14.7 ohm. Electromigration is not checked by signoff, so this rests on the layout script's widths and the hand estimate of the current split.
+
+**The fifth and sixth drawings.** The review found the 1 um Metal4 collector spines carrying the whole steering current from the pins at their top (up to 4.5 mA against the tech LEF's 2 mA/um), and the two emitter paths unequal (188 mohm from the e1 units to the port against 133 mohm for e2, a fixed 0.44 mV at the pins). The fifth drawing places each output port where the steering current divides, widens the spines to 1.4 um about the port, widens the Rc feeds and heads, and sizes every collector line from the script's own resistor solve of the output wiring at both steering extremes (2.1 mA and 4.9 mA a side). The script prints a table of every wire that carries tail, Rc or steering current with its layer, width, worst current and the tech LEF's density, and tests/test_layout_density.py fails if any wire is over its density or the two emitter paths differ by more than 5 mohm. e1's port is now the turned image of e2's, 133 mohm on both sides. The sixth drawing moves the output spines to Metal5, puts a grounded line between same-side rows and shortens the output stubs, which took the outputs from 66.6 fF and 69.6 fF to 66.2 fF and 68.5 fF and outp to outn from 4.72 fF to 3.36 fF, and S22 at ss_hot in the high range from -10.546 dB to -10.623 dB (`signoff sim signoff/gainstage.toml sp --corner ss_hot`, with the drawn loop). The four collector lines of each output hold 38.7 fF of its 66 fF, and their length and width are set by the PCell pitch and the 1 mA/um density, so the core can't shed much more. The area went from 12316 um2 to 11984 um2.
 
 **The wiring resistance cost 2 dB of S11.** signoff extracts the core with capacitance only, and the rows are judged on that. An RC extraction of the same layout (`make rc-compare`, tools/rc_compare.py, which adds parasitics = "rc" to a copy of the configuration) gave S11 about 2 dB worse at tt, and at ss_hot S11 of -10.29 dB and S22 of -9.85 dB in the high range and a Rollett k of 0.954 in the low range (`signoff sim build/rc_compare/gainstage_rc.toml sp --corner ss_hot --at high_range=0,1`), so the capacitance-only rows read optimistic by more than their margins.
 
@@ -79,9 +81,40 @@ The RC runs are `make rc-compare` and the ss_hot command above, and the capacita
 
 The wiring estimates that stay in cells/gainstage.spice are for the nets between the blocks: 10 fF on each input and 15 fF on each output for about 40 um of Metal3 from the pins to the core and to the steering sources beside it, and 40 fF on each emitter for its run along the 80 tail units.
 
+**Output capacitance by device group.** `make output-capacitance` (tools/cout_groups.py) puts a 0 V probe between outp and each group's terminals, at every level of the hierarchy, drives the outputs apart through 50 ohm in an .ac run at ss_hot, and reads each group's share of the pin's capacitance, so the groups add up to the pin's own. On the extraction it finds the devices by type and by the nets they join. Before the loop was drawn (fifth drawing of the core, the loop as a schematic with the old 15 fF estimate) and now (sixth drawing, the loop drawn, the estimates revised to the floor plan), extracted, high range and low range at 1 GHz and 5 GHz:
+
+| Group | Before | Now |
+|---|---|---|
+| pair collectors, Miller charge included | 18.0 / 14.4 / 6.6 / 13.0 fF | 16.2 / 12.6 / 5.7 / 11.9 fF |
+| neutralization XCN1 | 99.7 / 99.1 / 105.1 / 102.5 fF | 99.7 / 99.1 / 105.1 / 102.5 fF |
+| Rc | 6.2 fF | 6.2 fF |
+| Rf, fixed part | 3.7 / 3.7 / 8.0 / 7.0 fF | 3.7 / 3.7 / 8.0 / 7.1 fF |
+| Rf branch with its switch | 69.9 / 59.4 / 35.5 / 32.9 fF | 69.8 / 59.4 / 35.5 / 33.0 fF |
+| wiring in the core | 70.4 / 70.5 / 69.8 / 70.0 fF | 68.8 / 68.9 / 68.2 / 68.5 fF |
+| steering drains | 69.4 / 69.8 / 70.3 / 70.7 fF (schematic) | 42.7 / 43.0 / 43.3 / 43.7 fF (drawn) |
+| output sense resistor | 1.4 fF | 1.3 fF |
+| wiring estimate between the blocks | 16.5 fF | 6.6 fF |
+| wiring in the drawn loop | none drawn | 15.3 fF |
+| total at the pin | 355.0 / 340.9 / 319.4 / 320.4 fF | 330.2 / 316.1 / 295.2 / 296.0 fF |
+
+On the schematic the steering drains hold 69 fF, because the kit's model takes junction areas from w and ng when as and ad are not given. The drawn drains, with four contacts each under a via stack, hold 43 fF.
+
+**Capacitance off the outputs.** The aim was a worst S22 of -10.5 dB at every corner on the capacitance-only extraction, from -10.12 dB at ss_hot, with S11 at most -11 dB, the bandwidth at least 8.5 GHz and the Rollett k at least 1 at every crossing. The attempts, each on `signoff sim signoff/gainstage.toml sp --corner ss_hot`, high range:
+
+| Attempt | S22 | Note |
+|---|---|---|
+| 1 | -10.33 dB | nine steering units a side instead of eleven (fourth drawing of the core); the steering current with the gates at ground falls to 4.8 mA at ss_hot, under the 4.9 mA that the loop needs there, so it was dropped |
+| 2 | -10.17 dB | fifth drawing of the core (current density and emitter symmetry), 0.02 dB better than the fourth |
+| 3 | -10.55 dB | the loop drawn with its outputs on TopMetal buses (15 fF of wiring), and the estimates between the blocks revised to the floor plan |
+| 4 | -10.62 dB | sixth drawing of the core, output spines on Metal5 |
+
+S11 is -11.49 dB and the bandwidth 9.11 GHz at ss_hot in the high range. On an RC extraction of the sixth drawing, with the loop drawn and extracted with capacitance only (`signoff sim build/rc_compare/gainstage_rc.toml sp --corner ss_hot,tt --at high_range=0,1`, the configuration that `make rc-compare` writes), S22 at ss_hot is -10.04 dB in the high range and -10.84 dB in the low range, against -9.68 dB on the fourth drawing, S11 -10.50 dB and -11.97 dB, and the bandwidth 8.96 GHz. At tt the high range gives 12.73 dB, -14.24 dB and -12.14 dB. The offset bench on the same RC extraction with no mismatch (`signoff sim build/rc_compare/gainstage_rc.toml offset --corner tt --at high_range=0,1 --samples 0`) gives -0.070 mV at the pins in the low range and -0.034 mV in the high range, the wiring resistance that the mirrored emitter paths leave, and 0.18 mV and 0.27 mV referred to the source, where the input wiring adds its own share. The capacitance-only extraction gives zero in both ranges. The figures of every corner, the RC extraction and the crossings follow in the README's results, doc/crossings.md and the RC runs below.
+
 ## Crossings and the common mode
 
 **The crossings of the specification's ranges.** `make crossings` (tools/crossings.py) runs every bench once at twelve crossings that the five locked corners leave out, from a scratch configuration under build/ with the specification's rows unchanged, and writes doc/crossings.md, misses included. The run on the fourth drawing took 17.5 minutes on two cores and missed four figures. The Rollett k at fast_slowpass (0.872 in the high range, 0.984 in the low range) is described under the drawn core above. The output common mode at ff_hot with the input at 1.45 V is 1.510 V, because the loop holds the output 50 mV above the input, and at ss_cold with the input at 1.35 V the tails sit at 0.385 V, under the 0.4 V from which the kit's HBT model is fitted. The datasheet therefore states the input common-mode range, and both misses stay in signoff/pending. The greatest collector-emitter voltage over all crossings is 1.373 V (ss_cold_hv, on the pd edge), against 1.358 V before the power-down order was changed. The high-range S21 spans 11.09 dB to 13.90 dB over the crossings, inside 11 dB to 14 dB by 0.09 dB at slow_fastpass and 0.10 dB at fast_slowpass.
+
+**The crossings after the power-down and release work.** `make crossings` on the sixth drawing of the core with the loop drawn (CROSSINGS_JOBS=3, 68.7 minutes) missed six figures: the Rollett k at fast_slowpass (0.855 high, 0.970 low) and the output common mode with the input at 1.45 V at ss_cold and ff_hot (1.514 V and 1.511 V). The greatest collector-emitter voltage over all crossings is 1.291 V enabled (fast_slowpass) and 1.166 V powered down (ss_cold_hv), where it was 1.373 V before the power-down was ordered, and the power-down in both ranges at ss_cold_hv is part of it. Over the releases and start-ups of the crossings the pair keeps at least 0.49 V, the input common mode stays within 82 mV, and the source current reaches 1.90 mA (ff_hot_cm135). The tran bench at mosff_hbtwcs_hot in the low range did not finish in 30 minutes, and the crossing tool found no row values from the tran group, both recorded as failed runs in doc/crossings.md.
 
 **The common mode does not ring.** `make cmkick` (tools/cmkick.py and benches/cmkick.sp) kicks both outputs with a 0.5 mA, 20 ps current pulse in the specified terminations (50 ohm per side at the source, 100 ohm and 50 fF per side at the load) with 1 nH in series in each output lead, and prints the peak of the output common mode in the second half of a 10 ns window after the kick over the peak in the first. A current into the outputs reaches the common mode directly up to about 40 GHz, where a step on the source would reach it only through the pair. The bench integrates with the trapezoidal rule at 1 ps and reltol of 1e-6, because Gear at 1 ps damped a 30 GHz ring numerically to 0.23 over half the window. On the third drawing of the core (the fourth differs only in the width of the collector lines):
 
@@ -94,6 +127,18 @@ The wiring estimates that stay in cells/gainstage.spice are for the nets between
 | ff_hot | 15.9 mV, 0.013 | 15.5 mV, 0.010 |
 
 The second half's peak is the loop's slow tail at its start, not a ring.
+
+## Drawn common-mode loop
+
+gs_cmfb is drawn by layout/gs_cmfb.py from the kit's PCells, 87.30 um by 136.08 um (11880 um2), and every whole-circuit row simulates its capacitance-only extraction as well as the core's. Its own configuration (signoff/cmfb.toml) holds DRC, LVS, a row on the block bench (the steering current with the gates at ground, at least 4.9 mA at every corner) and a layout fault. The steering units of the two sides form a cross-coupled quad of four blocks with a dummy at each end, the degeneration and the sense resistors are interleaved units, and the amplifier's pair and mirror are drawn ABBA. XMHEAD is one row of 40 fingers of 40 um, and XMTRACK two rows of 20 um fingers that share a gate bar, the replica being the first three fingers of the lower row, so it sits in the same well on the same pitch. The output pins sit on the lower edge, which faces the core.
+
+**The first drawing put 53 fF of wiring on each output.** The two rows of steering units faced each other across 4 um Metal3 output buses 2 um apart, with TopMetal1 straps down to the pins, so each output carried 17 fF to the source buses and wells, 12 fF to ground, 8 fF to the gate net and 10.9 fF to the other output (`signoff run signoff/cmfb.toml`, extracted). In the second drawing each unit's drain goes straight up through a via stack to a TopMetal1 bus over its own block, the buses of a side meet on a TopMetal1 column in the gap between the blocks, and nothing runs beside the outputs but perpendicular gate and sense lines. The output wiring is sized for 6 mA a side, above the 4.9 mA that the loop delivers once settled, and the source side for 8 mA. That leaves 14.6 fF on outp, 14.8 fF on outn and 0.86 fF between them.
+
+**Short fingers made every whole-circuit run five times slower.** Magic extracts each finger of a multi-finger MOS as its own device, and the headers, first drawn as 320 fingers of 5 um and 390 of 2 um, gave 740 PSP instances of the extraction's 884. The offset bench's 240 draws took 33 s each (median) instead of 6 s. With 40 um and 20 um fingers the extraction holds 226 devices and the block bench runs in 18 s instead of 95 s. The long fingers need three more tie columns for LU.a.
+
+**A circuit fault stopped biting once the loop was drawn.** tests/faults/cm_amplifier_inputs.patch exchanges the error amplifier's inputs in cells/gs_cmfb.spice, but the whole circuit now simulates the loop's extraction, which the patch does not change, so the output common mode stayed at 1.452 V at tt and no row caught it (signoff run on a clean clone). It stays in tests/faults as a listed miss in signoff/pending. The loop is faulted instead through its bias in gs_tail, which is still a schematic: tests/faults/loop_bias_cascode.patch puts the drain of the bias cascode on vcc, the loop loses its bias, and the output common mode falls to 0.78 V to 0.88 V at tt (modes bench), which the output_cm row catches. The drawn loop's own slip is the layout fault of signoff/cmfb.toml.
+
+**A floating dummy sent the operating point to ngspice's transient fallback.** The sense resistors' dummies were left floating in the first drawing, and the block bench found its operating point only through the transient fallback, once failing at tt. They are tied to cmout now.
 
 ## Tails
 
@@ -124,6 +169,45 @@ The second half's peak is the loop's slow tail at its start, not a ring.
 **The emitters floated to 1.49 V in power-down.** With the tails off nothing held e1 and e2, so the tails sat at 1.49 V, 10 mV from the 1.5 V bound. A long NMOS on each emitter (XMbleed1, XMbleed2) sinks about 20 uA in power-down, and the pair holds the emitters a Vbe below the input.
 
 **A range change in power-down lifted the tails to 1.52 V.** Turning the Re switch on draws about 1 pC of channel charge from the emitters, and in power-down only the bleed holds them, so a fast edge on sel pushed e1 to 1.515 V at ff_hot. The sel buffer's pull-up is now a weak PMOS (w = 1 um, l = 5 um), so sel rises over about 200 ns. The modes bench then gave at most 1.26 V enabled and in power-down at the five corners.
+
+**Powering down in the high range took the pair to 1.555 V.** The modes bench powered down only in the low range, where the switched Rf branch holds the outputs lower. It now powers down, releases, ramps the supply down and up in each range, and changes the range while powered down both ways, at both ends of the supply range (benches/modes.sp). On the old circuit the high-range power-down at ss_cold with 2.625 V gave 1.555 V (1.455 V at tt), because the tails took pd directly and went off about 1 ns before the header and the steering sources, which passed through two inverters, so the outputs rose towards 2.14 V over emitters that the bleed held low. The power-down is now ordered in gs_cmfb. The inverted pin (enable) turns the steering sources and both headers off at once, and the tails' own power-down (pdlate, a port from gs_cmfb into gs_tail) rises only once the gates of both headers are high, by a NOR of enable and two high-threshold inverters that sense those gates. The same signal clamps the loop's bias. The greatest collector-emitter voltage in power-down is now 0.93 V to 1.06 V over the five corners and both supplies (table below).
+
+**Every release saturated the pair.** On each release the tails came on about 100 ns before the header, so the pair saturated (0.02 V), the output common mode fell to 0.17 V, the input common mode to 1.10 V, and each side of the source gave 5.9 mA (tt, 2.625 V, extracted core; 4.9 mA at ss_cold). Bringing the header up first is no cure either, because with the tails off the outputs sit at 1.4 V plus Rf's share of vrc (2.14 V at 2.625 V) over emitters a Vbe below the bases, which is the 1.55 V of the power-down case. The header has to follow the tails. We tried, in this order (`signoff sim signoff/gainstage.toml modes --corner tt,ss_cold --at vdd=2.625`, extracted core):
+
+| Attempt | Change | Release, tt, 2.625 V: least pair Vce, greatest source current |
+|---|---|---|
+| 1 | order above, and a tracking header XMTRACK whose gate comes from a PMOS replica sunk by a copy of the loop's bias | 0.016 V, 6.7 mA |
+| 2 | replica sunk by ten more tail units on the tail base line (track), through a cascode | 0.14 V, 2.0 mA |
+| 3 | soft start that takes iref away at the iref node while a slow node (soft) falls | 0.39 V, 0.90 mA (1.17 mA at ss_cold) |
+| 4 | the same soft start taking the current at the reference's collector instead | 0.39 V, 0.73 mA |
+| 5 | the soft capacitor to vcc, so the soft start also runs after a supply ramp, and the replica ratio from 22 to 26 | 0.53 V, 1.42 mA (the second start-up) |
+| 6 | a power-on node holding soft up after a supply ramp | dropped, see below |
+| 7 | the steering gates held a threshold below vcc in power-down, so the loop reaches its current sooner on release | dropped, 1.35 V in power-down at ss_cold with 2.625 V |
+| 8 | the soft node's pull-down gated by a power-on node, so it stays up through a supply ramp | no change on the later start-ups (0.250 V at ss_hot with 2.375 V) |
+| 9 | replica 40 um and XMTRACK 1040 um, so the replica carries its 1 mA without saturating | 0.22 V and 2.1 mA on release at ff_cold with 2.625 V, the larger gate being slower |
+| 10 | a clamp that feeds the tail units from vcc once the replica runs out (gate on iref, then on tap) | 0.04 V on the later start-ups at ss_hot, the clamp taking the units' current from the replica |
+| 11 | twenty tail units (2 mA), replica 60 um, XMTRACK 780 um, cascode 160 um | 0.66 V, 1.52 mA (the later start-ups); every release and start-up at least 0.38 V at every corner |
+
+The first two failed on speed. The tails came up in about 3 ns, 25 ns after the pd edge, and the copy of the bias lagged them by about 8 ns, while the tracking header's 1 pF gate needed a few ns more even when the tail units sank its replica directly. With a soft start the tails take about 100 ns, which both the tracking header and the common-mode loop (46 MHz) follow. Taking iref away at the iref node left the reference loop waiting for Cref, so the handover came as a step to 45 % to 65 % of the tail current. Taking it at refc keeps the loop running, and the tails rise without a step. A run of attempt 4 with the soft start twice as slow held the output common mode at 1.38 V 300 ns after release at ss_cold, and the first runs at the hot corners showed a deadlock (7.9 mA in power-down at ss_hot): the tail units kept the tracking gate low, so its sense inverter never let pdlate rise. XMTRACKEN now lets go of the units as soon as enable falls. Attempt 6 held the output common mode at 1.377 V 300 ns after the supply ramp at ss_hot, below the startup row, so it was dropped. In attempt 7 the steering sources leaked enough at a threshold below vcc to lift the collectors in power-down (1.35 V) and drew 0.14 mA to 0.18 mA, so it was dropped as well.
+
+Attempt 5 left the ten tail units of the replica in saturation once the tails were fully on, because a 10 um replica could not carry 1 mA below about 2.1 V of gate drive. Functionally that only meant the tracking header was fully on, but the saturated HBTs and the soft node, which only a 7 uA pull-down holds, took 20 of the offset bench's 240 mismatch draws out of reach of every homotopy of ngspice (signoff run). The circuit as built is attempt 11: the tails come up over about 100 ns from the soft start, XMTRACK (13 replicas of the 60 um replica) can source at most about 1.6 times the tail current at any moment, so the collectors neither saturate nor rise far above the bases, the loop steers as soon as its bias follows the tails, and the main header XMHEAD comes on over several hundred ns because its gate is pulled down by a tenth of the loop's bias. The twenty replica units cost 2 mA of supply current (18.85 mA at most, tt). The offset bench also got a 1 Gohm shunt on every node (`.option rshunt=1e9`), with which all 240 draws converge in 6 s each (median). The figures of every corner at both supplies (`signoff sim signoff/gainstage.toml modes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.375,2.625`, extracted core) are below, each as the worst of the three releases, then the worst of the three start-ups:
+
+| Corner, supply | Least pair Vce once the tails carry a tenth | Least output common mode | Input common mode from its settled value | Greatest current from the source, one side | Output common mode 300 ns after release | After start-up | Greatest Vce, enabled | Greatest Vce, powered down |
+|---|---|---|---|---|---|---|---|---|
+| tt 2.375 V | 0.64 / 0.50 V | 1.22 / 1.22 V | 43 / 29 mV | 0.65 / 0.54 mA | 1.451 V | 1.451 V | 1.066 V | 1.066 V |
+| tt 2.625 V | 0.66 / 0.57 V | 1.24 / 1.24 V | 41 / 64 mV | 0.83 / 1.52 mA | 1.457 V | 1.456 V | 1.174 V | 1.074 V |
+| ss_cold 2.375 V | 0.60 / 0.44 V | 1.15 / 1.16 V | 52 / 35 mV | 0.85 / 0.59 mA | 1.451 V | 1.451 V | 1.164 V | 1.164 V |
+| ss_cold 2.625 V | 0.56 / 0.54 V | 1.12 / 1.14 V | 51 / 56 mV | 0.78 / 1.34 mA | 1.459 V | 1.459 V | 1.217 V | 1.180 V |
+| ss_hot 2.375 V | 0.62 / 0.38 V | 1.26 / 1.26 V | 31 / 23 mV | 0.60 / 0.54 mA | 1.434 V | 1.440 V | 1.029 V | 1.029 V |
+| ss_hot 2.625 V | 0.63 / 0.48 V | 1.26 / 1.26 V | 33 / 39 mV | 0.80 / 0.99 mA | 1.449 V | 1.457 V | 1.052 V | 1.052 V |
+| ff_cold 2.375 V | 0.55 / 0.57 V | 1.10 / 1.13 V | 58 / 46 mV | 0.92 / 0.77 mA | 1.451 V | 1.451 V | 1.096 V | 1.096 V |
+| ff_cold 2.625 V | 0.52 / 0.55 V | 1.07 / 1.10 V | 65 / 73 mV | 1.03 / 1.73 mA | 1.455 V | 1.454 V | 1.238 V | 1.110 V |
+| ff_hot 2.375 V | 0.63 / 0.52 V | 1.28 / 1.28 V | 34 / 30 mV | 0.70 / 0.72 mA | 1.450 V | 1.450 V | 1.010 V | 0.960 V |
+| ff_hot 2.625 V | 0.66 / 0.59 V | 1.30 / 1.30 V | 34 / 73 mV | 0.94 / 1.72 mA | 1.456 V | 1.455 V | 1.114 V | 0.965 V |
+
+These runs had the core drawn and the loop as a schematic. With the loop drawn as well, signoff run gives at least 0.383 V on the pair, at most 77 mV on the input common mode, 1.437 V to 1.465 V 300 ns after release and at most 1.81 mA from the source (ff_cold, 2.625 V, a start-up after the supply gap).
+
+One aim is still missed and stays in signoff/pending as a row of the project's own. The source current reaches 1.03 mA on release at ff_cold with 2.625 V, where the output common mode still dips to about 1.07 V while the loop catches up, and 1.34 mA to 1.73 mA on the second and third start-ups at 2.625 V. Those start-ups come from the 200 ns supply gap of the bench: the soft capacitor sits between vcc and soft, so on the ramp-down soft is pushed below ground (to about -0.5 V at ff_cold) and the next ramp brings it up short of vcc, and the soft start is partly lost. The main header's gate, the tracking gate and ctl are pushed below ground the same way (-0.3 V to -0.55 V at ss_hot), which attempt 8 showed is what spoils those start-ups, not the soft node's pull-down. The first start-up, from a supply that has been off, stays within 0.94 mA at every corner.
 
 ## Offset budget
 
