@@ -31,7 +31,10 @@ cpad2 outn 0 50f
 
 * A 1 Gohm shunt on every node keeps the soft-start and tracking nodes defined while the
 * operating point is found, at about a nanoampere per node.
-.option method=gear reltol=1e-4 rshunt=1e9
+* KLU, since the default sparse solver can order the matrix at ss_hot with many times the
+* fill-in (the run there went past 17 minutes, against about 100 s with KLU), and gave the
+* same gain at tt.
+.option method=gear reltol=1e-4 rshunt=1e9 klu
 .tran 2p 12n 0 2p
 
 * transducer gain over the last five periods, 2 Vout / Vsource as for S21
