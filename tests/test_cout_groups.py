@@ -137,7 +137,7 @@ def test_toy_shares_add_up_to_the_known_answer(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=2.5\n.param high_range=1\n.temp 27\n")
     vectors = cout_groups.currents(probes)
-    output = cout_groups.cin_groups.design._ngspice(cout_groups.deck(header, netlist, vectors))
+    output = cout_groups.design._ngspice(cout_groups.deck(header, netlist, vectors))
     for index, frequency in enumerate(cout_groups.FREQUENCIES):
         known = dict(KNOWN, neutralization=neutralization_ff(frequency))
         known["core"] = sum(known[group] for group in cout_groups.CORE_GROUPS)

@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cin_groups  # noqa: E402
+import design  # noqa: E402
 from crossings import CLOSING, OTHER_LINES, figures_of  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -277,7 +278,7 @@ def bench():
         vectors = currents(probes)
         text = deck(os.environ["SIGNOFF_HEADER"], netlist, vectors)
         (folder / "cout.sp").write_text(text)
-        output = cin_groups.design._ngspice(text)
+        output = design._ngspice(text)
         (folder / "cout.log").write_text(output)
         figures = {}
         for group in list(vectors) + ["total"]:
