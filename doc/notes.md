@@ -242,7 +242,7 @@ The pins hold 1.2 mV at both seeds. A third run at seed 41 (made for the converg
 
 **One long Rc segment slowed the transients.** With each Rc as a single rppd of w = 12 um and l = 8.04 um, the tran bench with the planted Rf-switch fault applied took 14.5 minutes at tt instead of 25 s, which made the faults check of signoff run take 887 s. The log showed no error, and we have not found the cause inside the kit's r3_cmc model. Two segments of half the length in series, with the same area, brought the faulted run back to 24 s and the faults check to 20 s.
 
-**The modes bench at ss_hot took 25 minutes.** In the clean-clone CI run after the power-down and release work, signoff's spec check on signoff/gainstage.toml took 1906 s, and 1475 s of it was the modes bench at ss_hot (both supplies), where every other corner took about 100 s. A 0.3 us cut of the same deck showed the cause: ngspice's default sparse solver ordered the matrix with 113,375 fill-in non-zeroes at ss_hot against 3,583 at tt, so each factorization took 42 ms instead of 1.1 ms, with the same number of steps. With `klu` on the bench's option line the ss_hot run took about 100 s, and its 64 measured figures matched the sparse solver's to 0.4 % (the largest change, the input common mode's release deviation, 10.50 mV against 10.46 mV), as did all 64 at tt and at ff_cold with 2.625 V. The cmkick bench had met the same ordering at ss_hot and already ran on KLU. The next clean-clone CI run met the same slowness in the tran bench at ss_hot, where the same bench had taken about 85 s in the run before; what differed between the two runs was not found: it was stopped after 17 minutes, and the tran bench with `klu` took about 100 s there, with 11.73 dB, and gave 12.6284 dB at tt, as the sparse solver did. The prbs bench, which no row runs, keeps the sparse solver and was not run here. Whether the tran bench that did not finish in the crossings at mosff_hbtwcs_hot has the same cause was not run.
+**The modes bench at ss_hot took 25 minutes.** In the clean-clone CI run after the power-down and release work, signoff's spec check on signoff/gainstage.toml took 1906 s, and 1475 s of it was the modes bench at ss_hot (both supplies), where every other corner took about 100 s. Copies of signoff's decks from that run (the extracted core and loop, the tail as schematic), run by hand with ngspice, showed the cause; a 0.3 us cut of the ss_hot deck: ngspice's default sparse solver ordered the matrix with 113,375 fill-in non-zeroes at ss_hot against 3,583 at tt, so each factorization took 42 ms instead of 1.1 ms, with the same number of steps. With `klu` on the bench's option line the ss_hot run took about 100 s, and its 64 measured figures matched the sparse solver's to 0.4 % (the largest change, the input common mode's release deviation, 10.50 mV against 10.46 mV), as did all 64 at tt and at ff_cold with 2.625 V. The cmkick bench had met the same ordering at ss_hot and already ran on KLU. The next clean-clone CI run met the same slowness in the tran bench at ss_hot, where the same bench had taken about 85 s in the run before; what differed between the two runs was not found: it was stopped after 17 minutes, and the tran bench with `klu` took about 100 s there, with 11.73 dB, and gave 12.6284 dB at tt, as the sparse solver did. The prbs bench, which no row runs, keeps the sparse solver and was not run here. Whether the tran bench that did not finish in the crossings at mosff_hbtwcs_hot has the same cause was not run.
 
 ## Model
 
